@@ -1,0 +1,29 @@
+PYTHON ?= python3
+COSIM_DIR = build/cosim
+RTL = rtl/pelreadout_cosim.v rtl/pelreadout_cal.sv
+
+.PHONY: all cosim channel test signoff clean
+
+all: cosim
+
+cosim: $(COSIM_DIR)/pelreadout_cosim.so
+
+# vlnggen names the library after the first .v file and writes its objects in the current folder
+$(COSIM_DIR)/pelreadout_cosim.so: $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cp $(RTL) $(COSIM_DIR)/
+	cd $(COSIM_DIR) && ngspice vlnggen pelreadout_cosim.v pelreadout_cal.sv > vlnggen.log 2>&1
+	test -f $@
+
+channel: cosim
+	signoff sim signoff/pelreadout.toml channel --corner tt
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/pelreadout.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,87 @@
+"""The controller's own filter tuning, run on the transistors, and the core held at a fixed setting."""
+
+from spice import ROOT, BenchError, figures, run
+
+GAIN_TAPS = {8: "g2", 16: "g4", 24: "g6", 32: "g8"}
+
+CONTROL_PINS = ["cal", "g8", "g6", "g4", "g2", "t5", "t4", "t3", "t2", "t1", "t0",
+                "f1", "f0", "trst", "tchg", "tclk", "oclk"]
+
+CORE = ("xcore vdd 0 inp inn vref ibias out "
+        + " ".join(CONTROL_PINS) + " tune_fast out_high pelreadout_core")
+
+BENCH_SOURCES = """\
+Vsupply vdd 0 {vdd}
+Ibias vdd ibias 10u
+Vref vref_src 0 {vref}
+Rref vref_src vref 10
+Vcm inn_src 0 {vcm}
+Rcm inn_src inn 10
+"""
+
+ADC_LOAD = """\
+xadc_n out vdd adc_top 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xadc_p out 0 adc_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xadc_c adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+"""
+
+
+def preamble(env, title):
+    return (f"{title}\n.include {env['header']}\n.include {env['netlist']}\n"
+            f".include {ROOT / 'cells' / 'pelreadout_core.spice'}\n")
+
+
+def tuned_code(env):
+    """Runs reset release and the two tuning bits with the controller, and returns ftrim."""
+    library = ROOT / "build" / "cosim" / "pelreadout_cosim.so"
+    if not library.is_file():
+        raise BenchError(f"no controller library {library}: run make cosim")
+    deck = preamble(env, "pelreadout filter tuning with the controller") + BENCH_SOURCES + f"""\
+Rdet inn_src inp 700
+Vclk clk_src 0 PULSE(0 {{vdd}} 1u 2n 2n 498n 1u)
+Rclk clk_src clk 50
+Vrst rst_src 0 PWL(0 0 1.5u 0 1.502u {{vdd}})
+Rrst rst_src rst_n 50
+Vgain gain 0 0
+abridge_in [clk rst_n gain gain tune_fast out_high] [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high] to_logic
+.model to_logic adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=10p fall_delay=10p
+acontrol [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high]
++ [d_cal d_g8 d_g6 d_g4 d_g2 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f1 d_f0 d_trst d_tchg d_tclk d_oclk d_done] controller
+.model controller d_cosim simulation="{library}" delay=10p
+abridge_out [d_cal d_g8 d_g6 d_g4 d_g2 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f1 d_f0 d_trst d_tchg d_tclk d_oclk d_done]
++ [{' '.join(CONTROL_PINS)} done] to_analog
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p
+{CORE}
+{ADC_LOAD}
+.option method=gear
+.control
+set num_threads=1
+save v(f1) v(f0) v(vdd)
+tran 10n 11u
+meas tran level1 find v(f1) at=10.8u
+meas tran level0 find v(f0) at=10.8u
+meas tran supply find v(vdd) at=10.8u
+let ftrim_found = 2 * floor(level1 / supply + 0.5) + floor(level0 / supply + 0.5)
+echo "ftrim_found = $&ftrim_found"
+.endc
+.end
+"""
+    code = figures(run(deck, env["folder"], "tuning"), ["ftrim_found"])["ftrim_found"]
+    if code not in (0, 1, 2, 3):
+        raise BenchError(f"tuning ended on a code of {code}")
+    return int(code)
+
+
+def held_controls(gain, ftrim, trim=0b100000):
+    """DC levels on the control pins with calibration finished."""
+    levels = {pin: 0 for pin in CONTROL_PINS}
+    levels[GAIN_TAPS[gain]] = 1
+    levels["trst"] = 1
+    levels["f1"], levels["f0"] = (ftrim >> 1) & 1, ftrim & 1
+    for bit in range(6):
+        levels[f"t{bit}"] = (trim >> bit) & 1
+    return levels
+
+
+def control_sources(levels):
+    return "".join(f"V{pin} {pin} 0 {{{'vdd' if level else '0'}}}\n" for pin, level in levels.items())

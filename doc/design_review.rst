@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before design work against the specification alone, and a second
+review of the plan followed. Each finding below held for the plan as first written. The fix
+is part of the design, and the last column names the run that covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A tuner replica made of the filter's own R and C1 (144 ns) reaches vref within one
+       1 us clock at every code, so the search ends on the top code and the filter lands
+       near 0.6 MHz at the slow corners.
+     - blocking
+     - The replica is nine filter R units on a copy of the C1 bank (tau near 1.3 us), with
+       its decision threshold at 1.11 times nominal so that the search rounds.
+     - ac bench bandwidth rows at every corner, with the code that the controller finds
+   * - R2
+     - Noise of the sinks under the summing nodes refers to the input through
+       R1 + 2/gm1, 2.2 kohm in the first plan, and the filter amplifier's noise is not
+       filtered. Output noise at ss_hot came to 233 to 255 uV.
+     - blocking
+     - R1 near 500 ohm and gm1 near 4 mS keep R1 + 2/gm1 near 1 kohm. The sinks run at
+       large overdrive with long channels.
+     - noise bench at every corner
+   * - R3
+     - pfet_01v8_lvt has a threshold near 0.64 V at ss and -20 C. With k = 3/4 dividers
+       the feedback gates at 0.79 V left 0.03 to 0.13 V for the tail at gain-8 full scale.
+     - serious
+     - k = 1/2 dividers, R2 = 2 R1 and a half-size feedback pair.
+     - channel bench full-scale steps at ss_cold
+   * - R4
+     - With both pairs' wells at vdd the slope factors differ by 3 to 4%, and the gain
+       moves by up to 2% at vcm 0.2 V.
+     - serious
+     - Each pair sits in its own n-well, tied to the midpoint of its degeneration resistor.
+     - ac bench gain-error rows at vcm 0.2 V and 0.5 V
+   * - R5
+     - An nfet_01v8_lvt input pair in the unity-gain filter and driver has a threshold
+       near 0.5 V at ss_cold and compresses the bottom of the output range.
+     - serious
+     - The op-amp takes an nfet_03v3_nvt input pair.
+     - channel bench step to the bottom of the range at ss_cold, stability rows
+   * - R6
+     - With both series switches open the preamp gates float during calibration. With
+       both closed the shunt divides the detector signal and nulls part of it.
+     - serious
+     - Only the inp switch opens during calibration, and the shunt ties the preamp's
+       + input to the inn side.
+     - channel bench, which holds 5 mV of detector signal through calibration
+   * - R7
+     - The DAC's input-referred step falls by 16% at ff_cold, which left 3.7 sigma of
+       span, and the split tails' mismatch was left out of the pre-trim sigma.
+     - serious
+     - The span is sized from mismatch runs with the tails included, at least 4 sigma at
+       ff_cold.
+     - offset_calibrated_mismatch row, model bench
+   * - R8
+     - Equal signal currents modulate a one-third replica three times harder than the
+       input pair, giving 1.5 to 4% peak gain error at gain-8 full scale.
+     - serious
+     - Half-size replica with its peak signal current at most 40% of its tail.
+     - frame bench at gain 8 and full scale, distortion bench
+   * - R9
+     - Each tuning bit was decided on the edge that started the next reset clock.
+     - minor
+     - Reset, charge and decide clocks for each tuning bit.
+     - channel bench, logic bench
+   * - R10
+     - done rose at the release edge while the filter was still settling.
+     - minor
+     - done is asserted two clocks after the release.
+     - channel bench prints the output's distance from its settled value at done
+   * - R11
+     - A 72 ohm vref source against the 24 kohm ladder is 0.3% of gain error.
+     - minor
+     - Benches give vref a 10 ohm source.
+     - ac and channel benches
+   * - R12
+     - The count of whole-channel transients for a CI run was too low.
+     - minor
+     - Each transient stays under 3 minutes of CPU.
+     - CI prints the CPU time of each channel transient
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss_cold with the follower output at 1.2 V, a native input pair on a PMOS mirror
+       load has its drains near 0.92 V and falls into triode.
+     - serious
+     - The op-amp's first stage is folded, so the native pair's drains sit near vdd.
+     - follower bench at every corner, channel bench step to the top of the range
+   * - S2
+     - A tuner with no hold switch keeps charging through the decide clock. A latch fired
+       in mid-clock then moves the threshold to 1.66 times nominal, while a bench that ran
+       its own 1 us search would still report a good bandwidth.
+     - serious
+     - The replica has a hold switch, the tune latch fires on the edge that ends the
+       charge clock, and the ac and noise benches take the filter code from the
+       controller's own tuning run on the transistors at the same corner.
+     - ac and noise benches
+   * - S3
+     - With no defined pre-trim offset, the transistor calibration ends near mid-scale
+       whatever the DAC step, so a model with half the step still agrees within a code.
+     - serious
+     - The agreement run carries a known pre-trim offset of 2 to 3 mV at every corner,
+       and the model is given the same offset.
+     - model bench (not built yet, listed as open)
