@@ -63,10 +63,10 @@ abridge_out [d_cal d_g8 d_g6 d_g4 d_g2 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f1 d_f0 d
 xcore vdd 0 inp inn vref ibias out cal g8 g6 g4 g2 t5 t4 t3 t2 t1 t0 f1 f0 trst tchg tclk oclk tune_fast out_high
 + pelreadout_core
 
-* column ADC: the sampling switch tracks from 0.5 us into each pixel and holds for its last 0.1 us
-Vsample sample_src 0 PULSE(0 {vdd} 54.5u 2n 2n 3.4u 4u)
+* column ADC: the sampling switch tracks from 0.3 us into each pixel and holds from 3.5 us, ahead of the next pixel
+Vsample sample_src 0 PULSE(0 {vdd} 54.3u 2n 2n 3.2u 4u)
 Rsample sample_src sample 50
-Vsample_b sample_b_src 0 PULSE({vdd} 0 54.5u 2n 2n 3.4u 4u)
+Vsample_b sample_b_src 0 PULSE({vdd} 0 54.3u 2n 2n 3.2u 4u)
 Rsample_b sample_b_src sample_b 50
 xadc_n out sample adc_top 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xadc_p out sample_b adc_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -82,7 +82,7 @@ let block = 0
 while block < 4
   let pixel = 0
   while pixel < 5
-    let when = 46u + 28u * block + 8u + 4u * pixel + 3.95u
+    let when = 46u + 28u * block + 8u + 4u * pixel + 3.6u
     meas tran held find v(adc_top) at=$&when
     meas tran input find v(inp) at=$&when
     meas tran reference find v(inn) at=$&when
@@ -93,5 +93,6 @@ while block < 4
   end
   let block = block + 1
 end
+rusage totcputime
 .endc
 .end

@@ -1,0 +1,35 @@
+"""Prints the CPU time that each whole-channel transient of a signoff run took."""
+
+import re
+import sys
+from pathlib import Path
+
+TRANSIENTS = ("channel", "frame")
+BUDGET_SECONDS = 180
+
+
+def cpu_seconds(log):
+    match = re.search(r"Total CPU time \(seconds\)\s*=\s*([0-9.]+)", log.read_text(errors="replace"))
+    return float(match.group(1)) if match else None
+
+
+def main(folder):
+    logs = sorted(log for bench in TRANSIENTS for log in Path(folder).glob(f"**/{bench}/*/run.log"))
+    if not logs:
+        print(f"cpu report: no channel or frame run logs under {folder}", file=sys.stderr)
+        return 1
+    status = 0
+    for log in logs:
+        seconds = cpu_seconds(log)
+        run = f"{log.parent.parent.name} {log.parent.name}"
+        if seconds is None:
+            print(f"cpu report: {run}: no CPU time in {log}", file=sys.stderr)
+            status = 1
+            continue
+        note = "" if seconds <= BUDGET_SECONDS else f", over the {BUDGET_SECONDS} s budget"
+        print(f"cpu report: {run}: {seconds:.1f} s of CPU{note}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1]))

@@ -1,0 +1,25 @@
+import cpu_report
+
+
+def write_log(folder, bench, corner, text):
+    path = folder / "spec" / bench / corner / "run.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_reports_each_transient(tmp_path, capsys):
+    write_log(tmp_path, "channel", "tt", "Total CPU time (seconds) = 41.250 \n")
+    write_log(tmp_path, "frame", "tt", "Total CPU time (seconds) = 190.5 \n")
+    assert cpu_report.main(tmp_path) == 0
+    output = capsys.readouterr().out
+    assert "channel tt: 41.2 s of CPU" in output
+    assert "frame tt: 190.5 s of CPU, over the 180 s budget" in output
+
+
+def test_missing_logs_fail(tmp_path):
+    assert cpu_report.main(tmp_path) == 1
+
+
+def test_log_without_cpu_time_fails(tmp_path):
+    write_log(tmp_path, "channel", "ss_hot", "doAnalyses: TRAN:  Timestep too small\n")
+    assert cpu_report.main(tmp_path) == 1
