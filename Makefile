@@ -2,7 +2,7 @@ PYTHON ?= python3
 COSIM_DIR = build/cosim
 RTL = rtl/pelreadout_cosim.v rtl/pelreadout_cal.sv
 
-.PHONY: all cosim channel test signoff clean
+.PHONY: all cosim channel test signoff plots clean
 
 all: cosim
 
@@ -27,3 +27,8 @@ signoff: cosim
 
 clean:
 	rm -rf build
+
+plots: cosim
+	signoff sim signoff/pelreadout.toml ac --corner tt
+	signoff sim signoff/pelreadout.toml channel --corner tt --samples 0
+	$(PYTHON) doc/plots.py
