@@ -42,7 +42,7 @@ def calibration(folder):
     axis.set_ylabel("volts")
     axis.set_title("Power-up, calibration and steps at gain 16, tt, schematic")
     axis.grid(True, alpha=0.3)
-    axis.legend(loc="upper right")
+    axis.legend(loc="lower right")
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "calibration_tt.png")
 
