@@ -95,6 +95,6 @@ let trim_code = (32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0) / supply
 let ftrim_code = (2*c1 + c0) / supply
 echo "trim_code = $&trim_code"
 echo "ftrim_code = $&ftrim_code"
-rusage totcputime
+rusage time
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Prints the CPU time that each whole-channel transient of a signoff run took."""
+"""Prints the analysis CPU time that ngspice gives for each whole-channel transient of a signoff run."""
 
 import re
 import sys
@@ -9,7 +9,7 @@ BUDGET_SECONDS = 180
 
 
 def cpu_seconds(log):
-    match = re.search(r"Total CPU time \(seconds\)\s*=\s*([0-9.]+)", log.read_text(errors="replace"))
+    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log.read_text(errors="replace"))
     return float(match.group(1)) if match else None
 
 

@@ -93,6 +93,6 @@ while block < 4
   end
   let block = block + 1
 end
-rusage totcputime
+rusage time
 .endc
 .end

@@ -8,8 +8,8 @@ def write_log(folder, bench, corner, text):
 
 
 def test_reports_each_transient(tmp_path, capsys):
-    write_log(tmp_path, "channel", "tt", "Total CPU time (seconds) = 41.250 \n")
-    write_log(tmp_path, "frame", "tt", "Total CPU time (seconds) = 190.5 \n")
+    write_log(tmp_path, "channel", "tt", "Total analysis time (seconds) = 41.250\n")
+    write_log(tmp_path, "frame", "tt", "Total analysis time (seconds) = 1.905e+02\n")
     assert cpu_report.main(tmp_path) == 0
     output = capsys.readouterr().out
     assert "channel tt: 41.2 s of CPU" in output
