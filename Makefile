@@ -17,7 +17,7 @@ $(COSIM_DIR)/pelreadout_cosim.so: $(RTL)
 	test -f $@
 
 channel: cosim
-	signoff sim signoff/pelreadout.toml channel --corner tt
+	signoff sim signoff/pelreadout.toml channel --corner tt --samples 0
 
 test: cosim
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,3 @@
-* pelreadout_core: the whole analog channel with its control buffers
-
 .subckt pelreadout_core vdd vss inp inn vref ibias out
 + cal g8 g6 g4 g2 t5 t4 t3 t2 t1 t0 f1 f0 trst tchg tclk oclk tune_fast out_high
 
