@@ -1,12 +1,11 @@
 """Worst settled error over the frame, from the samples that the frame deck holds."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from spice import BenchError, main, report
+from spice import BenchError, load_numbers, main, report
 
 
 def frame_error_pct(samples):
@@ -28,16 +27,8 @@ def frame_error_pct(samples):
 
 
 def read_samples(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no sample file {path}")
-    try:
-        samples = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"garbled sample file {path}: {error}") from error
-    if samples.shape[1] != 3 or samples.shape[0] != 20:
-        raise BenchError(f"sample file {path} has shape {samples.shape}, expected 20 rows of 3")
-    return samples
+    """Reads the 20 held pixels (gain, detector volts, held volts) of the frame deck."""
+    return load_numbers(path, columns=3, rows=20)
 
 
 def body():

@@ -56,8 +56,8 @@ def figures(text, names):
     return found
 
 
-def read_table(path, columns):
-    """Reads a wrdata file whose columns alternate x and y, and returns x with each y."""
+def load_numbers(path, columns, rows=None):
+    """Reads a whitespace table of numbers and checks its shape."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no data file {path}")
@@ -65,8 +65,16 @@ def read_table(path, columns):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BenchError(f"garbled data file {path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise BenchError(f"data file {path} has shape {data.shape}, expected {2 * columns} columns")
+    wrong_rows = data.shape[0] < 2 if rows is None else data.shape[0] != rows
+    if wrong_rows or data.shape[1] != columns:
+        expected = f"{rows} rows of " if rows else ""
+        raise BenchError(f"data file {path} has shape {data.shape}, expected {expected}{columns} columns")
+    return data
+
+
+def read_table(path, columns):
+    """Reads a wrdata file whose columns alternate x and y, and returns x with each y."""
+    data = load_numbers(path, 2 * columns)
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
