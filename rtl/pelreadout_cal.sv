@@ -35,20 +35,21 @@ module pelreadout_cal #(
         return 4'b0001 << code;
     endfunction
 
-    // tuning: a reset, a charge and a decide clock for each bit
-    function automatic logic [1:0] tuning_phase(input logic [5:0] s);
-        int offset = int'(s) - int'(TUNE_START);
-        if (offset >= 0 && offset < 6)
+    // clock within a bit of a search, three clocks a bit, or 3 outside it
+    // tuning clocks are reset, charge and decide; search clocks are set, settle and decide
+    function automatic logic [1:0] phase(input logic [5:0] s, input int start, input int bits);
+        int offset = int'(s) - start;
+        if (offset >= 0 && offset < 3 * bits)
             return 2'(offset % 3);
         return 2'd3;
     endfunction
 
-    // offset search: set, settle and decide clocks for each bit
+    function automatic logic [1:0] tuning_phase(input logic [5:0] s);
+        return phase(s, TUNE_START, 2);
+    endfunction
+
     function automatic logic [1:0] search_phase(input logic [5:0] s);
-        int offset = int'(s) - int'(SEARCH_START);
-        if (offset >= 0 && offset < 18)
-            return 2'(offset % 3);
-        return 2'd3;
+        return phase(s, SEARCH_START, 6);
     endfunction
 
     // a trial bit is kept when the channel is still on its own side of the target
