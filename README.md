@@ -51,5 +51,5 @@ Python 3 with NumPy and pytest, and the SKY130 PDK under `$PDK_ROOT`.
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice decks and the command benches' scripts |
 | `signoff/` | the configuration, the copy of the specification's limits, and the open items |
-| `tests/` | tests of the measurement code, with `cases/`, `fixtures/` and `faults/` |
+| `tests/` | tests of the measurement code, with `cases/` and `faults/` |
 | `doc/` | the datasheet, the design review and the design notes |
