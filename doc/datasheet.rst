@@ -105,7 +105,151 @@ and out_high.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+All figures below are from the schematic (no block is drawn or extracted yet), from one
+run of `signoff run signoff/pelreadout.toml` that `.ci/run` made in a clean clone on
+2026-12-24. The corners are those of the specification: tt at 1.8 V and 27 C; ss_hot at
+1.62 V and 85 C and ss_cold at 1.62 V and -20 C, both with high resistors and capacitors;
+ff_cold at 1.98 V and -20 C with low ones. Gains 16 and 24 lie between the gain 8 and gain
+32 figures shown. The signoff verdict of that run is SIGNOFF OPEN, so nothing is signed off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Status
+   * - Output noise, gain 16, 1 kHz to 10 MHz
+     - at most 230
+     - uV
+     - 235
+     - 259
+     - 214
+     - 210
+     - missed
+   * - -3 dB bandwidth, gain 8
+     - 0.75 to 1.3
+     - MHz
+     - 0.994
+     - 0.912
+     - 0.963
+     - 1.001
+     - met
+   * - -3 dB bandwidth, gain 32
+     - 0.75 to 1.3
+     - MHz
+     - 0.989
+     - 0.907
+     - 0.959
+     - 0.999
+     - met
+   * - Gain error, gain 8
+     - -1.5 to 1.5
+     - %
+     - +0.01
+     - -0.46
+     - -0.17
+     - +0.09
+     - met
+   * - Gain error, gain 32
+     - -1.5 to 1.5
+     - %
+     - -0.03
+     - -0.51
+     - -0.21
+     - +0.06
+     - met
+   * - Offset after calibration, gain 16
+     - -0.6 to 0.6
+     - mV
+     - 0.039
+     - 0.080
+     - 0.054
+     - 0.090
+     - met
+   * - Done after reset release
+     - at most 40
+     - clocks
+     - 32
+     - 32
+     - 32
+     - 32
+     - met
+   * - Settled step gain error, gain 16
+     - -2 to 2
+     - %
+     - +0.14
+     - -0.43
+     - -0.01
+     - +0.32
+     - met
+   * - Power after calibration
+     - at most 4.5
+     - mW
+     - 3.42
+     - tt only
+     - tt only
+     - tt only
+     - met
+   * - Worst settled error over a frame, all gains
+     - at most 2
+     - %
+     - 1.18
+     - tt only
+     - tt only
+     - tt only
+     - met
+   * - Phase margin, preamp loop
+     - at least 55
+     - deg
+     - 71
+     - 74
+     - 79
+     - 67
+     - met
+   * - Phase margin, postamp at gain 2
+     - at least 55
+     - deg
+     - 70
+     - 73
+     - 71
+     - 65
+     - met
+   * - Phase margin, filter amplifier
+     - at least 55
+     - deg
+     - 82
+     - 89
+     - 74
+     - 74
+     - met
+   * - Phase margin, driver at the ADC load
+     - at least 55
+     - deg
+     - 88
+     - 94
+     - 76
+     - 68
+     - met
+   * - Op-amp follower error, 0.6 to 1.2 V (project row)
+     - at most 5
+     - mV
+     - 0.46
+     - 0.82
+     - 0.45
+     - 0.32
+     - met
+
+Five fixed-seed tt mismatch samples of the same channel transient ended within 0.445 mV
+of zero offset (limit 0.6 mV). The planted fault `tests/faults/ladder_tap.patch` was caught
+by the gain error row at gain 24 (-20.4 %). Output noise at gain 16 is over its limit at tt
+and ss_hot, and the model, logic and flow rows (calibration yield, code agreement, the
+controller's bench and reset test, routing and timing) are not built yet; each stands in
+`signoff/pending` with its reason, and `.ci/run` prints that list.
 
 .. image:: response_tt.png
 

@@ -28,7 +28,7 @@ First review
    * - R2
      - Noise of the sinks under the summing nodes refers to the input through
        R1 + 2/gm1, 2.2 kohm in the first plan, and the filter amplifier's noise is not
-       filtered. Output noise at ss_hot came to 233 to 255 uV.
+       filtered. The plan's own estimate of output noise at ss_hot came to 233 to 255 uV.
      - blocking
      - R1 near 500 ohm and gm1 near 4 mS keep R1 + 2/gm1 near 1 kohm. The sinks run at
        large overdrive with long channels.
