@@ -28,7 +28,6 @@ signoff: cosim
 clean:
 	rm -rf build
 
-plots: cosim
+plots: channel
 	signoff sim signoff/pelreadout.toml ac --corner tt
-	signoff sim signoff/pelreadout.toml channel --corner tt --samples 0
 	$(PYTHON) doc/plots.py

@@ -20,10 +20,10 @@ stage.
 
 The postamp, the filter amplifier and the driver are one two-stage Miller op-amp with a
 folded first stage and an nfet_03v3_nvt input pair, so that a follower works from 0.6 to
-1.2 V at every corner. The postamp takes its gain of 2, 4, 6 or 8 from transmission-gate
-taps on a string of 24 equal res_high_po units returned to vref. The filter is a unity-gain
-Sallen-Key section with R1 = R2 = 36 kohm and C2/C1 = 0.75, and both capacitors carry a
-2-bit trim of 0.80, 0.97, 1.13 and 1.30 times nominal.
+1.2 V (the follower row of the performance table below). The postamp takes its gain of 2,
+4, 6 or 8 from transmission-gate taps on a string of 24 equal res_high_po units returned to
+vref. The filter is a unity-gain Sallen-Key section with R1 = R2 = 36 kohm and C2/C1 =
+0.75, and both capacitors carry a 2-bit trim of 0.80, 0.97, 1.13 and 1.30 times nominal.
 
 Calibration
 -----------
@@ -123,7 +123,7 @@ ff_cold at 1.98 V and -20 C with low ones. Gains 16 and 24 lie between the gain 
      - ss_cold
      - ff_cold
      - Status
-   * - Output noise, gain 16, 1 kHz to 10 MHz
+   * - Output noise, gain 16, 1 kHz to 10 MHz (.noise with the controls held: an estimate)
      - at most 230
      - uV
      - 235

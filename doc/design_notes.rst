@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix that was kept.
-Figures are from schematic simulations at the corner named.
+Figures are from schematic simulations made while designing, at the corner named: the
+block's own bench, or the channel or frame bench where an entry says so. Those runs were
+not kept; the results table of the datasheet gives the figures of the design as it stands.
 
 Preamp
 ------

@@ -34,7 +34,7 @@ ff_cold at 1.98 V and -20 C with low ones. Gains 16 and 24 lie between the gain 
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Output noise, gain 16, 1 kHz to 10 MHz | at most 230 | uV | 235 | 259 | 214 | 210 | missed |
+| Output noise, gain 16, 1 kHz to 10 MHz (.noise with the controls held: an estimate) | at most 230 | uV | 235 | 259 | 214 | 210 | missed |
 | -3 dB bandwidth, gain 8 | 0.75 to 1.3 | MHz | 0.994 | 0.912 | 0.963 | 1.001 | met |
 | -3 dB bandwidth, gain 32 | 0.75 to 1.3 | MHz | 0.989 | 0.907 | 0.959 | 0.999 | met |
 | Gain error, gain 8 | -1.5 to 1.5 | % | +0.01 | -0.46 | -0.17 | +0.09 | met |
@@ -71,7 +71,7 @@ not contain: `signoff run signoff/pelreadout.toml`. Only a last line of SIGNOFF 
 signed off. Items not yet met stand in `signoff/pending`, and `.ci/run` prints them.
 
 The project also needs ngspice with d_cosim and `ngspice vlnggen`, Verilator, GNU make,
-Python 3 with NumPy and pytest, and the SKY130 PDK under `$PDK_ROOT`.
+Python 3 with NumPy and pytest (and matplotlib for `make plots`), and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Files
 
