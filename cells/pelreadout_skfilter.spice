@@ -1,13 +1,13 @@
 .subckt pelreadout_skfilter vdd vss in plus out f1 f0 f1_b f0_b
 
 * input resistors
-XR1 in n1 vss sky130_fd_pr__res_high_po w=1 l=109.5 $ 36 kohm, r c1 = 144 ns with 4 pf
-XR2 n1 plus vss sky130_fd_pr__res_high_po w=1 l=109.5 $ equal to r1 for zeta from c2/c1 alone
+XR1 in n1 vss sky130_fd_pr__res_high_po w=1 l=54.6 $ 18 kohm, r c1 = 144 ns with 8 pf
+XR2 n1 plus vss sky130_fd_pr__res_high_po w=1 l=54.6 $ equal to r1 for zeta from c2/c1 alone
 
 * c1 bank, feedback to the follower output
-XC1 n1 out sky130_fd_pr__cap_mim_m3_1 w=39.85 l=39.85 $ 3.2 pf, 0.80 of nominal
-XC1L n1 c1l sky130_fd_pr__cap_mim_m3_1 w=18.11 l=18.11 $ 0.667 pf, 1/6 of nominal
-XC1M n1 c1m sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67 $ 1.333 pf, 1/3 of nominal
+XC1 n1 out sky130_fd_pr__cap_mim_m3_1 w=56.36 l=56.36 $ 6.4 pf, 0.80 of nominal
+XC1L n1 c1l sky130_fd_pr__cap_mim_m3_1 w=25.61 l=25.61 $ 1.33 pf, 1/6 of nominal
+XC1M n1 c1m sky130_fd_pr__cap_mim_m3_1 w=36.30 l=36.30 $ 2.67 pf, 1/3 of nominal
 
 * the out side swings 0.6 to 1.2 v, so both devices are needed
 XM1LN c1l f0 out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ about 1.3 kohm with the pfet at ss_cold, 0.9 v
@@ -16,11 +16,11 @@ XM1MN c1m f1 out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32
 XM1MP c1m f1_b out vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ carries the top of the swing
 
 * c2 bank to ground, switched at the vss side
-XC2 plus vss sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49 $ 2.4 pf, c2/c1 = 0.75
-XC2L plus c2l sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf
-XC2M plus c2m sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1.0 pf
+XC2 plus vss sky130_fd_pr__cap_mim_m3_1 w=48.78 l=48.78 $ 4.8 pf, c2/c1 = 0.75
+XC2L plus c2l sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15 $ 1.0 pf
+XC2M plus c2m sky130_fd_pr__cap_mim_m3_1 w=31.41 l=31.41 $ 2.0 pf
 XM2L c2l f0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source at vss, about 300 ohm
-XM2M c2m f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm, 0.3 ns with 1 pf
+XM2M c2m f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm, 0.6 ns with 2 pf
 
 Cw_n1 n1 vss 20f $ wire load estimate
 Cw_plus plus vss 15f $ wire load estimate
