@@ -2,7 +2,7 @@ PYTHON ?= python3
 COSIM_DIR = build/cosim
 RTL = rtl/pelreadout_cosim.v rtl/pelreadout_cal.sv
 
-.PHONY: all cosim channel test signoff plots clean
+.PHONY: all cosim channel test signoff plots clean noise-table crossings
 
 all: cosim
 
@@ -24,6 +24,18 @@ test: cosim
 
 signoff: cosim
 	signoff run signoff/pelreadout.toml
+
+# per-device noise at one corner, for example make noise-table CORNER=ss_hot
+CORNER ?= ff_hot
+noise-table: cosim
+	signoff sim signoff/pelreadout.toml noise --corner $(CORNER)
+	$(PYTHON) benches/noise_table.py build/signoff/pelreadout.sim.noise/spec/noise/$(CORNER)/noise_summary.txt
+
+# each block's bench once at the crossings that the locked corners leave out
+CROSSINGS = ss_cold_low_rc,ss_cold_low_rc_vcm02,tt_vcm02,tt_vcm05,ss_hot_vcm05,ss_cold_vcm02,ff_hot_vcm05,ff_cold_vcm05
+crossings: cosim
+	signoff sim crossings/pelreadout_crossings.toml ac noise stability follower channel \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings -j 2
 
 clean:
 	rm -rf build

@@ -1,32 +1,32 @@
 """Bandwidth and gain error at each gain, with the filter code that the controller finds."""
 
+import core_decks
 import measure
 import spice
-import tuning
 
 
 def ac_deck(env, ftrim):
     runs = []
-    for gain in tuning.GAIN_TAPS:
-        levels = tuning.held_controls(gain, ftrim)
+    for gain in core_decks.GAIN_TAPS:
+        levels = core_decks.held_controls(gain, ftrim)
         alters = "".join(f"alter V{pin} dc={env['vdd'] if level else 0}\n" for pin, level in levels.items())
         runs.append(f"{alters}ac dec 40 1k 100Meg\n"
                     f"wrdata ac_gain{gain}.txt vm(xcore.filt_out) vm(out)\n")
-    return (tuning.preamble(env, "pelreadout gain and bandwidth")
-            + tuning.BENCH_SOURCES
+    return (core_decks.preamble(env, "pelreadout gain and bandwidth")
+            + core_decks.BENCH_SOURCES
             + "Vdet inp_src 0 dc {vcm} ac 1\nRdet inp_src inp 700\n"
-            + tuning.control_sources(tuning.held_controls(16, ftrim))
-            + tuning.CORE + "\n" + tuning.ADC_LOAD
+            + core_decks.control_sources(core_decks.held_controls(16, ftrim))
+            + core_decks.CORE + "\n" + core_decks.ADC_LOAD
             + ".control\nset num_threads=1\nset wr_vecnames=false\n"
             + "".join(runs) + ".endc\n.end\n")
 
 
 def body():
     env = spice.environment()
-    ftrim = tuning.tuned_code(env)
+    ftrim = core_decks.tuned_code(env)
     spice.run(ac_deck(env, ftrim), env["folder"], "ac")
     values = {"ftrim_code": ftrim}
-    for gain in tuning.GAIN_TAPS:
+    for gain in core_decks.GAIN_TAPS:
         frequency, (filtered, output) = spice.read_table(env["folder"] / f"ac_gain{gain}.txt", 2)
         values[f"bw{gain}_mhz"] = measure.bandwidth(frequency, output) / 1e6
         values[f"gain_error{gain}_pct"] = measure.gain_error_pct(frequency, filtered, gain)

@@ -1,7 +1,7 @@
 pelreadout op-amp as a follower across the output range
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias 10u
-xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_tune pelreadout_bias
+xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
 Vin in_src 0 0.9
 Rin in_src in 100
 xdrv vdd 0 in out out ib_drv pelreadout_opamp
@@ -16,7 +16,6 @@ xload_pre ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 xload_dac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_post ib_post ib_post vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_tune ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1

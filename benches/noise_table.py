@@ -84,6 +84,19 @@ def by_block(devices):
     return blocks
 
 
+def preamp_and_chain(devices):
+    """The preamp's share of the output noise, and that of every other block of the core."""
+    preamp = chain = 0.0
+    for path, value in devices.items():
+        if not path.startswith("xcore."):
+            continue
+        if block_of(path) == "preamp":
+            preamp += value ** 2
+        else:
+            chain += value ** 2
+    return preamp ** 0.5, chain ** 0.5
+
+
 def table(total, devices, largest=15):
     blocks = by_block(devices)
     lines = [f"{'block':32s} {'uV rms':>8s}"]

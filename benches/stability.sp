@@ -12,7 +12,7 @@ Rcm inn_src inn 10
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
-xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_tune pelreadout_bias
+xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
 xsw vdd 0 inp inn low high inp_int inn_int pelreadout_inswitch
 xdac vdd 0 ib_dac high low low low low low low high high high high high sum_p sum_n pelreadout_trimdac
 
@@ -43,7 +43,7 @@ xadc_p out 0 adc_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 xadc_c adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * the tuner is idle in reset
-xtune vdd 0 vref ib_tune high low low high high low low high ramp half pelreadout_rctune
+xtune vdd 0 vref high low low high high low low high ramp half pelreadout_rctune
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 + cal g8 g6 g4 g2 t5 t4 t3 t2 t1 t0 f1 f0 trst tchg tclk oclk tune_fast out_high
 
 * bias
-xbias vdd vss ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_tune pelreadout_bias
+xbias vdd vss ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
 
 * control buffers, both polarities for every switch
 xbcal cal vss vss vdd vdd cal_d sky130_fd_sc_hd__buf_2
@@ -49,7 +49,7 @@ xfamp vdd vss filt_plus filt_out filt_out ib_filt pelreadout_opamp
 xdrv vdd vss filt_out out out ib_drv pelreadout_opamp
 
 * calibration sensing
-xtune vdd vss vref ib_tune rst rst_b chg chg_b fc1 fc0 fc1_b fc0_b ramp half pelreadout_rctune
+xtune vdd vss vref rst rst_b chg chg_b fc1 fc0 fc1_b fc0_b ramp half pelreadout_rctune
 xtlatch vdd vss tune_clk ramp half tune_q tune_q_b pelreadout_latch
 xolatch vdd vss offset_clk filt_out vref out_q out_q_b pelreadout_latch
 xbtq tune_q vss vss vdd vdd tune_fast sky130_fd_sc_hd__buf_2

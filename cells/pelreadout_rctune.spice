@@ -1,4 +1,4 @@
-.subckt pelreadout_rctune vdd vss vref ib rst rst_b chg chg_b f1 f0 f1_b f0_b ramp half
+.subckt pelreadout_rctune vdd vss vref rst rst_b chg chg_b f1 f0 f1_b f0_b ramp half
 
 * nine filter units in series
 XR1 vref s1 vss sky130_fd_pr__res_high_po w=1 l=54.6 $ filter unit, 18 kohm
@@ -43,9 +43,6 @@ XD11 d10 d11 vss sky130_fd_pr__res_high_po w=1 l=54.6 $ filter unit
 XD12 d11 vss vss sky130_fd_pr__res_high_po w=1 l=54.6 $ filter unit
 * half gets about the ramp's capacitance so the latch kickback lands equally on both inputs.
 XCH half vss sky130_fd_pr__cap_mim_m3_1 w=66.11 l=66.11 $ 8.8 pf, the ramp capacitance at codes 01 to 11
-
-* unused bias input
-XMB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load only, keeps the port defined
 
 Cw_ramp ramp vss 15f $ wire load estimate
 Cw_tail tail vss 5f $ wire load estimate

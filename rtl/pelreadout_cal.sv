@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
 
-module pelreadout_cal #(
-    parameter bit TRIM_RAISES_OUT = 1'b0
-) (
+module pelreadout_cal (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [1:0] gain,
@@ -66,7 +64,7 @@ module pelreadout_cal #(
 
         if (search_phase(step) == 2'd2) begin
             automatic int bit_index = 5 - (int'(step) - int'(SEARCH_START)) / 3;
-            trim_next[bit_index] = TRIM_RAISES_OUT ? ~out_high : out_high;
+            trim_next[bit_index] = out_high;
             if (bit_index > 0)
                 trim_next[bit_index - 1] = 1'b1;
         end

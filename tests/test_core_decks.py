@@ -1,28 +1,28 @@
-import tuning
+import core_decks
 
 
 def test_held_controls_select_one_tap():
     for gain, pin in [(8, "g2"), (16, "g4"), (24, "g6"), (32, "g8")]:
-        levels = tuning.held_controls(gain, ftrim=0)
+        levels = core_decks.held_controls(gain, ftrim=0)
         taps = [name for name in ("g2", "g4", "g6", "g8") if levels[name]]
         assert taps == [pin]
 
 
 def test_held_controls_trim_and_filter_bits():
-    levels = tuning.held_controls(16, ftrim=0b10, trim=0b100001)
+    levels = core_decks.held_controls(16, ftrim=0b10, trim=0b100001)
     assert (levels["t5"], levels["t4"], levels["t0"]) == (1, 0, 1)
     assert (levels["f1"], levels["f0"]) == (1, 0)
-    levels = tuning.held_controls(16, ftrim=0b01)
+    levels = core_decks.held_controls(16, ftrim=0b01)
     assert (levels["f1"], levels["f0"]) == (0, 1)
 
 
 def test_held_controls_release_the_short_and_idle_the_tuner():
-    levels = tuning.held_controls(32, ftrim=3)
+    levels = core_decks.held_controls(32, ftrim=3)
     assert levels["cal"] == 0
     assert (levels["trst"], levels["tchg"], levels["tclk"], levels["oclk"]) == (1, 0, 0, 0)
 
 
 def test_control_sources_follow_levels():
-    text = tuning.control_sources({"cal": 0, "g4": 1})
+    text = core_decks.control_sources({"cal": 0, "g4": 1})
     assert "Vcal cal 0 {0}" in text
     assert "Vg4 g4 0 {vdd}" in text
