@@ -1,0 +1,109 @@
+pelreadout trim dac steps at the preamp output
+Vsupply vdd 0 {vdd} $ bench supply
+Ibias vdd ibias 10u $ bench bias current
+Vref vref_src 0 {vref} $ bench output reference
+Rref vref_src vref 10 $ bench source impedance of vref
+Vcm inn_src 0 {vcm} $ detector reference
+Rcm inn_src inn 10 $ bench source impedance of inn
+Rdet inn_src inp 700 $ detector source impedance, no signal
+
+* code sources, stepped by alter
+Vt5 t5_src 0 0 $ code bit 5
+Vt4 t4_src 0 0 $ code bit 4
+Vt3 t3_src 0 0 $ code bit 3
+Vt2 t2_src 0 0 $ code bit 2
+Vt1 t1_src 0 0 $ code bit 1
+Vt0 t0_src 0 0 $ code bit 0
+Rt5 t5_src t5 100 $ control source impedance
+Rt4 t4_src t4 100 $ control source impedance
+Rt3 t3_src t3 100 $ control source impedance
+Rt2 t2_src t2 100 $ control source impedance
+Rt1 t1_src t1 100 $ control source impedance
+Rt0 t0_src t0 100 $ control source impedance
+
+* calibration short held on
+Vcal cal_src 0 {vdd} $ calibration running
+Rcal cal_src cal 100 $ control source impedance
+
+* control buffers as in the core
+xbcal cal 0 0 vdd vdd cal_d sky130_fd_sc_hd__buf_2
+xical cal 0 0 vdd vdd cal_db sky130_fd_sc_hd__inv_2
+xbt5 t5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
+xit5 t5 0 0 vdd vdd d5_b sky130_fd_sc_hd__inv_2
+xbt4 t4 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
+xit4 t4 0 0 vdd vdd d4_b sky130_fd_sc_hd__inv_2
+xbt3 t3 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
+xit3 t3 0 0 vdd vdd d3_b sky130_fd_sc_hd__inv_2
+xbt2 t2 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
+xit2 t2 0 0 vdd vdd d2_b sky130_fd_sc_hd__inv_2
+xbt1 t1 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
+xit1 t1 0 0 vdd vdd d1_b sky130_fd_sc_hd__inv_2
+xbt0 t0 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
+xit0 t0 0 0 vdd vdd d0_b sky130_fd_sc_hd__inv_2
+
+xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_tune pelreadout_bias
+xsw vdd 0 inp inn cal_d cal_db inp_int inn_int pelreadout_inswitch
+xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_out pelreadout_preamp
+xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b sum_p sum_n pelreadout_trimdac
+
+* unused bias outputs see their own blocks' diodes
+xload_post ib_post ib_post vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
+xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
+xload_drv ib_drv ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
+xload_tune ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the tuner's diode
+
+.control
+set num_threads=1
+save v(pre_out) v(vdd)
+
+* results kept in the constant plot across the operating points
+setplot const
+let supply = vector(1)
+let outputs = vector(9)
+let index = 0
+op
+let const.supply[0] = v(vdd)
+
+* preamp output at each code
+foreach code 0 1 2 4 8 16 32 31 63
+  let level5 = (floor($code / 32) % 2) * const.supply
+  let level4 = (floor($code / 16) % 2) * const.supply
+  let level3 = (floor($code / 8) % 2) * const.supply
+  let level2 = (floor($code / 4) % 2) * const.supply
+  let level1 = (floor($code / 2) % 2) * const.supply
+  let level0 = ($code % 2) * const.supply
+  alter Vt5 dc = $&level5
+  alter Vt4 dc = $&level4
+  alter Vt3 dc = $&level3
+  alter Vt2 dc = $&level2
+  alter Vt1 dc = $&level1
+  alter Vt0 dc = $&level0
+  op
+  let const.outputs[const.index] = v(pre_out)
+  let const.index = const.index + 1
+end
+setplot const
+
+* steps referred to the input, positive where a higher code lowers the output
+let step0_mv = 1000 * (outputs[0] - outputs[1]) / 4
+let step1_mv = 1000 * (outputs[0] - outputs[2]) / 4
+let step2_mv = 1000 * (outputs[0] - outputs[3]) / 4
+let step3_mv = 1000 * (outputs[0] - outputs[4]) / 4
+let step4_mv = 1000 * (outputs[0] - outputs[5]) / 4
+let step5_mv = 1000 * (outputs[0] - outputs[6]) / 4
+let full_mv = 1000 * (outputs[0] - outputs[8]) / 4
+let lsb_mv = abs(full_mv) / 63
+let half_span_mv = abs(full_mv) / 2
+let msb_dnl_lsb = 63 * (outputs[7] - outputs[6]) / (outputs[0] - outputs[8]) - 1
+echo "step0_mv = $&step0_mv"
+echo "step1_mv = $&step1_mv"
+echo "step2_mv = $&step2_mv"
+echo "step3_mv = $&step3_mv"
+echo "step4_mv = $&step4_mv"
+echo "step5_mv = $&step5_mv"
+echo "lsb_mv = $&lsb_mv"
+echo "half_span_mv = $&half_span_mv"
+echo "msb_dnl_lsb = $&msb_dnl_lsb"
+rusage time
+.endc
+.end
