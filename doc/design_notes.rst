@@ -111,3 +111,62 @@ Frame sampling during the input edge
    The frame's first samples were read while the detector moved to the next pixel. The
    sampling switch now holds from 3.5 us into each pixel and the sample is read at 3.6 us,
    ahead of the edge at 3.8 us.
+
+Offset and residual budget
+--------------------------
+
+The offset search runs at gain 32 and nulls the chain's offset as the offset latch sees it at
+the filter output. What is left at gain 16 comes from the parts that the search cannot see or
+cannot resolve. These are the quantisation of the trim DAC, the driver's offset over 16 (the
+driver follows the latch and is never calibrated), the filter amplifier's and the offset
+latch's offsets over 32, and the DAC's step error at its major transitions. The residual must
+stay within 0.6 mV for 99.5% of draws, which is 2.81 sigma for a Gaussian residual, so the
+terms may add to at most 0.214 mV sigma in root sum of squares.
+
+The figures below come from the short mismatch benches on the schematic at tt, with the fixed
+seeds 1 to 30. The filter amplifier is the same op-amp as the driver, used as a follower at the
+same 0.9 V, so the driver bench stands for it. The quantisation term assumes a centred search
+(LSB/sqrt(12)). A truncating search adds a mean of half an LSB, 0.10 mV.
+
+==============================  ================  =============  ======================================
+Term                            Block figure      At the input   Run
+==============================  ================  =============  ======================================
+Centred quantisation            LSB 0.203 mV      0.059 mV       dac_step, tt, no mismatch, schematic
+Driver, over 16                 1.52 mV sigma     0.095 mV       offset_driver, tt, 30 samples, schematic
+Filter amplifier, over 32       1.52 mV sigma     0.048 mV       offset_driver, tt, 30 samples, schematic
+Offset latch, over 32           2.51 mV sigma     0.079 mV       offset_latch, tt, 30 samples, schematic
+DAC step error, code 31 to 32   0.099 LSB sigma   0.020 mV       dac_step, tt, 30 samples, schematic
+Root sum of squares                               0.146 mV
+At 2.81 sigma                                     0.41 mV        limit 0.6 mV
+==============================  ================  =============  ======================================
+
+The means add little. Over the 30 samples the driver's offset has a mean of -0.19 mV and the
+latch's +0.59 mV, which is -0.012 mV and +0.018 mV at the input. The 0.146 mV agrees with the
+0.16 mV sigma that 30 samples of the channel bench left after calibration (pelreadout
+architecture, section "Revision after the first circuit").
+
+The rows keep this budget with margin. They allow 2 mV sigma for the op-amp as driver and
+filter amplifier and 4 mV for the latch. With the quantisation and step error taken at the
+0.239 mV LSB of ff_hot, the largest of the corners, the terms add to 0.201 mV against 0.214 mV.
+
+Trim span
+   The span must cover 4 sigma of the chain's offset before trim. The pre-trim figures below
+   are from the pretrim bench (30 samples, schematic) and the half-spans from the dac_step
+   bench without mismatch (schematic). None of the three corners run reaches 4 sigma.
+
+   =========  ==========  ========  ==============  ========
+   Corner     Half-span   LSB       Pre-trim sigma  Covers
+   =========  ==========  ========  ==============  ========
+   tt         6.39 mV     0.203 mV  1.73 mV         3.7
+   ss_hot     6.00 mV     0.191 mV  1.78 mV         3.4
+   ss_cold    6.43 mV     0.204 mV  not run
+   ff_hot     7.53 mV     0.239 mV  not run
+   ff_cold    6.20 mV     0.197 mV  1.66 mV         3.7
+   =========  ==========  ========  ==============  ========
+
+   The DAC's half-span varies by 0.04 mV sigma between samples (dac_step, tt and ss_hot, 30
+   samples each), so its row asks for 5.8 mV, and the pre-trim row allows a quarter of that,
+   1.45 mV. The preamp alone gives 1.74 mV sigma (offset_preamp, tt, 30 samples), nearly the
+   whole pre-trim figure. Its row allows 1.4 mV, the pre-trim limit less the postamp's 0.38 mV
+   (the op-amp's 1.52 mV over 4). The same run gives the preamp's gain error 0.33% sigma
+   against 0.5%.
