@@ -4,7 +4,7 @@ Ibias vdd ibias 10u $ bench bias current
 Vin in_src 0 0.9 $ middle of the output range
 Rin in_src in 100 $ source impedance, the filter amplifier's output in the core
 
-xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_tune pelreadout_bias
+xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
 xdrv vdd 0 in out out ib_drv pelreadout_opamp
 
 * column ADC: closed sampling switch into 2 pF
@@ -17,7 +17,6 @@ xload_pre ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 xload_dac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the dac's reference diode
 xload_post ib_post ib_post vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
 xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
-xload_tune ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the tuner's diode
 
 .control
 set num_threads=1

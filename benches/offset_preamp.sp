@@ -14,7 +14,7 @@ Vhigh high_src 0 {vdd} $ logic high
 Rlow low_src low 100 $ control source impedance
 Rhigh high_src high 100 $ control source impedance
 
-xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_tune pelreadout_bias
+xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
 xsw vdd 0 inp inn low high inp_int inn_int pelreadout_inswitch
 xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_out pelreadout_preamp
 
@@ -41,7 +41,6 @@ xladder vdd 0 post_out vref fb high low low low low high high high pelreadout_la
 * unused bias outputs see their own blocks' diodes
 xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
 xload_drv ib_drv ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
-xload_tune ib_tune ib_tune vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the tuner's diode
 
 .control
 set num_threads=1
