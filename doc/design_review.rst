@@ -126,3 +126,59 @@ Second review
      - The agreement run carries a known pre-trim offset of 2 to 3 mV at every corner,
        and the model is given the same offset.
      - model bench (not built yet, listed as open)
+
+Review of the revised preamp
+----------------------------
+
+The first circuit missed its noise budget, and the revision that followed was reviewed
+against the specification, the plan and the landed netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Sinks of res_high_po alone leave the fold cascodes with (gm + gmb) Rs near 1. Their
+       flicker then reaches the summing nodes at 3 to 4 times the sink flicker it
+       replaces, half the signal current is lost, and the preamp loop's crossover falls
+       to 8 or 9 MHz.
+     - blocking
+     - The sinks stay MOS current sources (400/1.5, four of them) over 178 ohm of
+       degeneration each, saturated at every corner.
+     - noise_preamp and noise_chain rows at ss_hot and ff_hot, per-device table
+       (make noise-table), phase_margin_preamp and bandwidth rows
+   * - V2
+     - The offset search keeps or clears each bit, so it truncates, and the residual lies
+       between zero and a whole LSB on one side.
+     - serious
+     - A half-unit DAC cell moves from one side to the other when cal falls, which
+       centres the residual on zero.
+     - offset_calibrated and offset_calibrated_mismatch rows
+   * - V3
+     - The summing nodes at 10 uA times a 37 kohm resistor rise to 0.43 V at ff, 85 C,
+       1.62 V with high resistors, which leaves the input pair 0.11 V at vcm 0.2 V and
+       drops the gain by 6 to 8%.
+     - serious
+     - The summing nodes hang from a divider of vref at 0.28 V. A replica that follows
+       vcm was rejected, because with vcm at 0.5 V it lifts the summing nodes above the
+       0.58 V that the fold mirror allows at ss_cold.
+     - ff_hot corner (gain error, step gain and noise rows), make crossings
+   * - V4
+     - The preamp budget of 150 uV cannot close with the levers listed, because R2 and the
+       feedback pair carry half the noise power of R1 and the input pair.
+     - serious
+     - Output noise at most 210 uV at ss_hot and ff_hot on the schematic, with the preamp
+       at most 170 uV and the rest of the chain at most 105 uV. Tails at 270 and 135 uA
+       a side, R1 at 264 ohm, 2.45 kohm dividers and a degenerated mirror.
+     - noise_gain16 at every corner, noise_preamp and noise_chain rows
+   * - V5
+     - The feedback dividers are the largest offset term. Each 5 kohm res_high_po of
+       1.41 by 20.5 um has 0.43% sigma, about 1 mV at the input.
+     - serious
+     - Dividers of 2.45 kohm drawn 5.73 um wide and 42 um long.
+     - preamp_offset_sigma and pretrim_sigma rows (30 samples), dac_half_span row
