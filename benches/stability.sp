@@ -14,7 +14,7 @@ Vhigh high 0 {vdd}
 
 xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_tune pelreadout_bias
 xsw vdd 0 inp inn low high inp_int inn_int pelreadout_inswitch
-xdac vdd 0 ib_dac high low low low low low low high high high high high sum_p sum_n pelreadout_trimdac
+xdac vdd 0 ib_dac high low low low low low low high high high high high low high sum_p sum_n pelreadout_trimdac
 
 * preamp: the probe sits between the output and its own sense divider
 xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_sense pelreadout_preamp

@@ -41,7 +41,7 @@ xboclk oclk vss vss vdd vdd offset_clk sky130_fd_sc_hd__buf_2
 * signal chain
 xsw vdd vss inp inn cal_d cal_db inp_int inn_int pelreadout_inswitch
 xpre vdd vss inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_out pelreadout_preamp
-xdac vdd vss ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b sum_p sum_n pelreadout_trimdac
+xdac vdd vss ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b cal_d cal_db sum_p sum_n pelreadout_trimdac
 xpost vdd vss pre_out fb post_out ib_post pelreadout_opamp
 xladder vdd vss post_out vref fb s2 s4 s6 s8 s2_b s4_b s6_b s8_b pelreadout_ladder
 xfilter vdd vss post_out filt_plus filt_out fc1 fc0 fc1_b fc0_b pelreadout_skfilter

@@ -1,4 +1,4 @@
-.subckt pelreadout_trimdac vdd vss ib d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b out_p out_n
+.subckt pelreadout_trimdac vdd vss ib d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b cal cal_b out_p out_n
 
 * reference
 XMREF ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=87 l=16 nf=10 ad=25.23 as=25.23 pd=174.58 ps=174.58 $ 10 uA at the unit length, unit near 1/175
@@ -90,11 +90,18 @@ XU0_0 c0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd
 XSP0 out_p d0_b c0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with the bit so every tail node sits alike
 XSN0 out_n d0 c0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with the bit so every tail node sits alike
 
+* half unit, to out_n while cal is high so that the search's truncation is centred
+XUH_0 half_mid ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, two in series make half a unit
+XUH_1 half ib half_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, two in series make half a unit
+XSPH out_p cal half vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest lvt, nearest the bit-0 switch's current density
+XSNH out_n cal_b half vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest lvt, nearest the bit-0 switch's current density
+
 Cw_c5 c5 vss 7f $ wire load estimate
 Cw_c4 c4 vss 6f $ wire load estimate
 Cw_c3 c3 vss 5f $ wire load estimate
 Cw_c2 c2 vss 4f $ wire load estimate
 Cw_c1 c1 vss 3f $ wire load estimate
 Cw_c0 c0 vss 2f $ wire load estimate
+Cw_half half vss 2f $ wire load estimate
 Cw_ib ib vss 10f $ wire load estimate
 .ends pelreadout_trimdac
