@@ -1,8 +1,10 @@
 PYTHON ?= python3
 COSIM_DIR = build/cosim
 RTL = rtl/pelreadout_cosim.v rtl/pelreadout_cal.sv
+LAYOUT_DIR = build/layout
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim channel test signoff plots clean
+.PHONY: all cosim layout channel test signoff plots clean
 
 all: cosim
 
@@ -14,6 +16,15 @@ $(COSIM_DIR)/pelreadout_cosim.so: $(RTL)
 	mkdir -p $(COSIM_DIR)
 	cp $(RTL) $(COSIM_DIR)/
 	cd $(COSIM_DIR) && ngspice vlnggen pelreadout_cosim.v pelreadout_cal.sv > vlnggen.log 2>&1
+	test -f $@
+
+layout: $(LAYOUT_DIR)/pelreadout_trimdac.gds
+
+# magic writes the gds into its working folder and exits 0 on a script error, so the file is the test
+$(LAYOUT_DIR)/pelreadout_trimdac.gds: layout/pelreadout_trimdac.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $@
+	cd $(LAYOUT_DIR) && $(MAGIC) ../../layout/pelreadout_trimdac.tcl < /dev/null > pelreadout_trimdac.log 2>&1
 	test -f $@
 
 channel: cosim

@@ -41,6 +41,16 @@ MSB step
    units out of saturation, and the code-32 step shrank to 0.39 LSB. The switches are now
    pfet_01v8_lvt, sized with the bit's weight.
 
+Reference source left open
+   The reference is wider than the unit array. Its vdd bar in metal2 first began at the
+   array's left vdd strip, short of the reference's leftmost source contact, and LVS found
+   that contact on a net of its own. The bar now spans every contact of the reference.
+
+Unused gate contacts under the area rule
+   The device generator draws a gate contact at both ends of every finger. On the narrow
+   switches the unused contacts were under Magic's metal1 minimum area of 0.083 um2, for
+   54 violations. Both ends of each switch now carry a metal1 bar at least 0.6 um long.
+
 Op-amp
 ------
 
