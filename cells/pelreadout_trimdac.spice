@@ -95,13 +95,4 @@ XUH_0 half_mid ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.
 XUH_1 half ib half_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, two in series make half a unit
 XSPH out_p cal half vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest lvt, nearest the bit-0 switch's current density
 XSNH out_n cal_b half vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest lvt, nearest the bit-0 switch's current density
-
-Cw_c5 c5 vss 7f $ wire load estimate
-Cw_c4 c4 vss 6f $ wire load estimate
-Cw_c3 c3 vss 5f $ wire load estimate
-Cw_c2 c2 vss 4f $ wire load estimate
-Cw_c1 c1 vss 3f $ wire load estimate
-Cw_c0 c0 vss 2f $ wire load estimate
-Cw_half half vss 2f $ wire load estimate
-Cw_ib ib vss 10f $ wire load estimate
 .ends pelreadout_trimdac
