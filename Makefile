@@ -1,8 +1,10 @@
 PYTHON ?= python3
 COSIM_DIR = build/cosim
 RTL = rtl/pelreadout_cosim.v rtl/pelreadout_cal.sv
+LAYOUT_DIR = build/layout
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim channel test signoff plots clean noise-table crossings
+.PHONY: all cosim layout channel test signoff plots clean noise-table crossings
 
 all: cosim
 
@@ -16,24 +18,33 @@ $(COSIM_DIR)/pelreadout_cosim.so: $(RTL)
 	cd $(COSIM_DIR) && ngspice vlnggen pelreadout_cosim.v pelreadout_cal.sv > vlnggen.log 2>&1
 	test -f $@
 
-channel: cosim
+layout: $(LAYOUT_DIR)/pelreadout_trimdac.gds
+
+# magic writes the gds into its working folder and exits 0 on a script error, so the file is the test
+$(LAYOUT_DIR)/pelreadout_trimdac.gds: layout/pelreadout_trimdac.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $@
+	cd $(LAYOUT_DIR) && $(MAGIC) ../../layout/pelreadout_trimdac.tcl < /dev/null > pelreadout_trimdac.log 2>&1
+	test -f $@
+
+channel: cosim layout
 	signoff sim signoff/pelreadout.toml channel --corner tt --samples 0
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run signoff/pelreadout.toml
 
 # per-device noise at one corner, for example make noise-table CORNER=ss_hot
 CORNER ?= ff_hot
-noise-table: cosim
+noise-table: cosim layout
 	signoff sim signoff/pelreadout.toml noise --corner $(CORNER)
 	$(PYTHON) benches/noise_table.py build/signoff/pelreadout.sim.noise/spec/noise/$(CORNER)/noise_summary.txt
 
 # each block's bench once at the crossings that the locked corners leave out
 CROSSINGS = ss_cold_low_rc,ss_cold_low_rc_vcm02,tt_vcm02,tt_vcm05,ss_hot_vcm05,ss_cold_vcm02,ff_hot_vcm05,ff_cold_vcm05
-crossings: cosim
+crossings: cosim layout
 	signoff sim crossings/pelreadout_crossings.toml ac noise stability follower channel \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings -j 2
 
