@@ -1,29 +1,29 @@
 pelreadout trim dac steps at the preamp output
-Vsupply vdd 0 {vdd} $ bench supply
-Ibias vdd ibias 10u $ bench bias current
-Vref vref_src 0 {vref} $ bench output reference
-Rref vref_src vref 10 $ bench source impedance of vref
-Vcm inn_src 0 {vcm} $ detector reference
-Rcm inn_src inn 10 $ bench source impedance of inn
-Rdet inn_src inp 700 $ detector source impedance, no signal
+Vsupply vdd 0 {vdd}
+Ibias vdd ibias 10u
+Vref vref_src 0 {vref}
+Rref vref_src vref 10
+Vcm inn_src 0 {vcm}
+Rcm inn_src inn 10
+Rdet inn_src inp 700
 
 * code sources, stepped by alter
-Vt5 t5_src 0 0 $ code bit 5
-Vt4 t4_src 0 0 $ code bit 4
-Vt3 t3_src 0 0 $ code bit 3
-Vt2 t2_src 0 0 $ code bit 2
-Vt1 t1_src 0 0 $ code bit 1
-Vt0 t0_src 0 0 $ code bit 0
-Rt5 t5_src t5 100 $ control source impedance
-Rt4 t4_src t4 100 $ control source impedance
-Rt3 t3_src t3 100 $ control source impedance
-Rt2 t2_src t2 100 $ control source impedance
-Rt1 t1_src t1 100 $ control source impedance
-Rt0 t0_src t0 100 $ control source impedance
+Vt5 t5_src 0 0
+Vt4 t4_src 0 0
+Vt3 t3_src 0 0
+Vt2 t2_src 0 0
+Vt1 t1_src 0 0
+Vt0 t0_src 0 0
+Rt5 t5_src t5 100
+Rt4 t4_src t4 100
+Rt3 t3_src t3 100
+Rt2 t2_src t2 100
+Rt1 t1_src t1 100
+Rt0 t0_src t0 100
 
 * calibration short held on
-Vcal cal_src 0 {vdd} $ calibration running
-Rcal cal_src cal 100 $ control source impedance
+Vcal cal_src 0 {vdd}
+Rcal cal_src cal 100
 
 * control buffers as in the core
 xbcal cal 0 0 vdd vdd cal_d sky130_fd_sc_hd__buf_2
@@ -47,9 +47,9 @@ xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_out pelreadout_pr
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b sum_p sum_n pelreadout_trimdac
 
 * unused bias outputs see their own blocks' diodes
-xload_post ib_post ib_post vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
-xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
-xload_drv ib_drv ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
+xload_post ib_post ib_post vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_drv ib_drv ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1

@@ -1,22 +1,22 @@
 pelreadout driver offset at the ADC load
-Vsupply vdd 0 {vdd} $ bench supply
-Ibias vdd ibias 10u $ bench bias current
-Vin in_src 0 0.9 $ middle of the output range
-Rin in_src in 100 $ source impedance, the filter amplifier's output in the core
+Vsupply vdd 0 {vdd}
+Ibias vdd ibias 10u
+Vin in_src 0 0.9
+Rin in_src in 100
 
 xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
 xdrv vdd 0 in out out ib_drv pelreadout_opamp
 
 * column ADC: closed sampling switch into 2 pF
-xadc_n out vdd adc_top 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ADC sampling switch, as in the channel bench
-xadc_p out 0 adc_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ADC sampling switch, as in the channel bench
-xadc_c adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF sampling capacitor
+xadc_n out vdd adc_top 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xadc_p out 0 adc_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xadc_c adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * unused bias outputs see their own blocks' diodes
-xload_pre ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the preamp's reference diode
-xload_dac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the dac's reference diode
-xload_post ib_post ib_post vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
-xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
+xload_pre ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_dac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_post ib_post ib_post vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1

@@ -1,21 +1,21 @@
 pelreadout offset latch threshold against vref
-Vsupply vdd 0 {vdd} $ bench supply
-Vref vref_src 0 {vref} $ bench output reference
-Rref vref_src vref 10 $ bench source impedance of vref
+Vsupply vdd 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 10
 
 * slow ramp on inp, 0.25 mV a clock from 15 mV below vref
-Vramp ramp_src 0 PWL(0 {vref-0.015} 2u {vref-0.015} 122u {vref+0.015}) $ 30 mV over 120 clocks
-Rramp ramp_src inp 100 $ source impedance, the filter amplifier's output in the core
+Vramp ramp_src 0 PWL(0 {vref-0.015} 2u {vref-0.015} 122u {vref+0.015})
+Rramp ramp_src inp 100
 
 * 1 MHz clock through the core's buffer
-Vclk clk_src 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u) $ bench clock
-Rclk clk_src clk_in 50 $ clock source impedance
+Vclk clk_src 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u)
+Rclk clk_src clk_in 50
 xboclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 xolatch vdd 0 clk inp vref q q_b pelreadout_latch
 xboq q 0 0 vdd vdd out_high sky130_fd_sc_hd__buf_2
 
-Vsense_half sense_half 0 {vdd/2} $ decision level read by the measurements
+Vsense_half sense_half 0 {vdd/2}
 
 .control
 set num_threads=1

@@ -1,18 +1,18 @@
 pelreadout preamp offset and gain at mid-scale trim
-Vsupply vdd 0 {vdd} $ bench supply
-Ibias vdd ibias 10u $ bench bias current
-Vref vref_src 0 {vref} $ bench output reference
-Rref vref_src vref 10 $ bench source impedance of vref
-Vcm inn_src 0 {vcm} $ detector reference
-Rcm inn_src inn 10 $ bench source impedance of inn
-Vdiff inp_src inn_src 0 $ differential input, swept
-Rdet inp_src inp 700 $ detector source impedance
+Vsupply vdd 0 {vdd}
+Ibias vdd ibias 10u
+Vref vref_src 0 {vref}
+Rref vref_src vref 10
+Vcm inn_src 0 {vcm}
+Rcm inn_src inn 10
+Vdiff inp_src inn_src 0
+Rdet inp_src inp 700
 
 * static controls: channel running, postamp at gain 2, trim 100000
-Vlow low_src 0 0 $ logic low
-Vhigh high_src 0 {vdd} $ logic high
-Rlow low_src low 100 $ control source impedance
-Rhigh high_src high 100 $ control source impedance
+Vlow low_src 0 0
+Vhigh high_src 0 {vdd}
+Rlow low_src low 100
+Rhigh high_src high 100
 
 xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
 xsw vdd 0 inp inn low high inp_int inn_int pelreadout_inswitch
@@ -20,18 +20,18 @@ xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_out pelreadout_pr
 
 * trim dac, code 100000
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b sum_p sum_n pelreadout_trimdac
-Rd5 high d5 100 $ control source impedance
-Rd4 low d4 100 $ control source impedance
-Rd3 low d3 100 $ control source impedance
-Rd2 low d2 100 $ control source impedance
-Rd1 low d1 100 $ control source impedance
-Rd0 low d0 100 $ control source impedance
-Rd5_b low d5_b 100 $ control source impedance
-Rd4_b high d4_b 100 $ control source impedance
-Rd3_b high d3_b 100 $ control source impedance
-Rd2_b high d2_b 100 $ control source impedance
-Rd1_b high d1_b 100 $ control source impedance
-Rd0_b high d0_b 100 $ control source impedance
+Rd5 high d5 100
+Rd4 low d4 100
+Rd3 low d3 100
+Rd2 low d2 100
+Rd1 low d1 100
+Rd0 low d0 100
+Rd5_b low d5_b 100
+Rd4_b high d4_b 100
+Rd3_b high d3_b 100
+Rd2_b high d2_b 100
+Rd1_b high d1_b 100
+Rd0_b high d0_b 100
 
 * postamp through its ladder, the preamp's load in the core
 * gain 2 keeps the postamp inside its output range at the 20 mV points.
@@ -39,8 +39,8 @@ xpost vdd 0 pre_out fb post_out ib_post pelreadout_opamp
 xladder vdd 0 post_out vref fb high low low low low high high high pelreadout_ladder
 
 * unused bias outputs see their own blocks' diodes
-xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
-xload_drv ib_drv ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the op-amp's reference diode
+xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_drv ib_drv ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1

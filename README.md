@@ -21,7 +21,8 @@ The preamp is a current-feedback instrumentation amplifier with a gain of 4, the
 non-inverting op-amp with ladder taps for gains of 2, 4, 6 and 8, and the filter a unity-gain
 Sallen-Key section. Every analog block is a hand-written SPICE subcircuit of SKY130 devices
 in `cells/`, and the controller is SystemVerilog in `rtl/`, run inside ngspice through
-d_cosim and Verilator.
+d_cosim and Verilator. The trim DAC is drawn by a Magic Tcl script in `layout/`, and the
+channel is simulated with its extracted netlist.
 
 ## Results
 
@@ -66,11 +67,16 @@ Two commands do all set-up on a fresh machine, from the project's root:
 | `make channel` | builds the controller and runs the whole-channel calibration transient at the typical corner, printing its figures |
 | `make test` | builds the controller and passes the project's tests |
 
+Other targets: `make layout` draws the blocks that have layouts under `build/layout/`,
+`make noise-table CORNER=ss_hot` prints the output noise of each block and of the largest
+devices at one corner, and `make crossings` runs the short benches at the crossings of the
+specification's ranges that the locked corners leave out (outside CI).
+
 Sign-off uses `signoff`, the machine's sign-off command, which the project needs and does
 not contain: `signoff run signoff/pelreadout.toml`. Only a last line of SIGNOFF PASS is
 signed off. Items not yet met stand in `signoff/pending`, and `.ci/run` prints them.
 
-The project also needs ngspice with d_cosim and `ngspice vlnggen`, Verilator, GNU make,
+The project also needs ngspice with d_cosim and `ngspice vlnggen`, Verilator, Magic, GNU make,
 Python 3 with NumPy and pytest (and matplotlib for `make plots`), and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Files
@@ -80,6 +86,8 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), and the SKY130
 | `cells/` | one block a file, and `pelreadout_core.spice`, which the benches include |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice decks and the command benches' scripts |
-| `signoff/` | the configuration, the copy of the specification's limits, and the open items |
+| `layout/` | Magic Tcl scripts that draw the blocks with layouts |
+| `crossings/` | the configuration of the crossing runs |
+| `signoff/` | the configurations, the copy of the specification's limits, and the open items |
 | `tests/` | tests of the measurement code, with `cases/` and `faults/` |
-| `doc/` | the datasheet, the design review and the design notes |
+| `doc/` | the datasheet, the design review, the design notes, plots and their scripts |
