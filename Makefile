@@ -31,3 +31,18 @@ clean:
 plots: channel
 	signoff sim signoff/pelreadout.toml ac --corner tt
 	$(PYTHON) doc/plots.py
+
+# preamp layout, drawn by Magic's device generators
+.PHONY: layout layout-preamp
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: layout-preamp
+
+layout-preamp: build/layout/pelreadout_preamp.gds
+
+build/layout/pelreadout_preamp.gds: layout/pelreadout_preamp.tcl
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pelreadout_preamp.tcl < /dev/null > build/layout/pelreadout_preamp.log 2>&1 \
+		|| { tail -n 20 build/layout/pelreadout_preamp.log; rm -f $@; exit 1; }
+	test -f $@

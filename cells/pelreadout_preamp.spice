@@ -86,15 +86,4 @@ XM7 out vbn r7 vss sky130_fd_pr__nfet_01v8 w=200 l=1.5 nf=20 ad=58 as=58 pd=400.
 XR7 r7 vss vss sky130_fd_pr__res_high_po w=5.73 l=23.9 $ 1.43 kohm, scaled sink resistor
 XRZ h cz vss sky130_fd_pr__res_high_po w=1.41 l=5 $ zero nulling near 1.4 kohm
 XCC cz out sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, loop crossover near 18 MHz
-
-Cw_sum_p sum_p vss 30f $ wire load estimate
-Cw_sum_n sum_n vss 30f $ wire load estimate
-Cw_h h vss 10f $ wire load estimate
-Cw_d d vss 10f $ wire load estimate
-Cw_fbo fbo vss 10f $ wire load estimate
-Cw_fbr fbr vss 10f $ wire load estimate
-Cw_s1 s1 vss 15f $ wire load estimate
-Cw_s2 s2 vss 15f $ wire load estimate
-Cw_s3 s3 vss 15f $ wire load estimate
-Cw_s4 s4 vss 15f $ wire load estimate
 .ends pelreadout_preamp
