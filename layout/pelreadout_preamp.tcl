@@ -46,6 +46,7 @@ set tracks {ib inp inn sense fbo fbr vss yd yh cz d h out vref vbn vcas sum_p su
 # labelled ports
 set ports {vdd vss inp inn vref out ib sum_p sum_n sense}
 
+units internal
 snap internal
 proc u {x} { return [expr {round($x * 200)}] }
 proc size {dims key} { return [dict get $dims $key] }
