@@ -2,20 +2,20 @@ pelreadout preamp alone at gain 4, input-referred noise from its own loop
 Vsupply vdd 0 {vdd}
 
 * 10 uA reference through a copy of the bias block's mirror
-Iref vdd ibias 10u
-xref ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror ib ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Iref vdd ibias 10u $ the channel's bias reference
+xref ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xm0 of the bias block
+xmirror ib ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xm1, the preamp's copy
 
 Vref vref_src 0 {vref}
-Rref vref_src vref 10
+Rref vref_src vref 10 $ reference source impedance, as in the channel benches
 Vdet inp_src 0 dc {vcm} ac 1
-Rdet inp_src inp 700
+Rdet inp_src inp 700 $ detector source impedance
 Vcm inn_src 0 {vcm}
-Rcm inn_src inn 10
+Rcm inn_src inn 10 $ common-mode source impedance, as in the channel benches
 
 * the output senses itself through the preamp's own divider, into about 1 pF
 xpre vdd 0 inp inn vref out ib sum_p sum_n out pelreadout_preamp
-xload out 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xload out 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ about 1 pF of load
 
 .control
 set num_threads=1
