@@ -32,7 +32,7 @@ set xrl {w 1.41 l 8.3}
 set xrz {w 1.41 l 5}
 set xcc {w 45 l 45}
 
-# unit orders: d a dummy, p and q the halves of r1, s and t those of r2
+# unit orders, with d for a dummy, p and q for the halves of r1, s and t for those of r2
 set r12_order {d p q s q p t t p q s q p d}
 set rs_order {d p n n p d}
 set rd_order {d o1 r1 o2 r2 d}
@@ -465,7 +465,7 @@ set nets [lmap unit $r12_order { dict get {d {vss vss} p {s1 w1} q {w1 s2} s {s3
 lassign [resistors xr12 sky130_fd_pr__res_high_po_5p73 [expr {$sinks_right + 600}] $bottom_row_top nw $xr1 $nets bottom] x1 y1 x2 y2
 set right_edge [expr {max($right_edge, $x2 + 400)}]
 
-# taps within the 15 um latch-up reach: over the tails, over the bottom row, under the sinks
+# taps within the 15 um latch-up reach of every device
 set well [lindex $vdd_wells 0]
 strap n vdd [expr {[lindex $well 0] + 40}] [expr {[lindex $well 1] - 40}] [expr {$tails_top + 170}] top
 strap p vss 40 [expr {$right_edge - 40}] [expr {$bottom_row_top + 259}] bottom
@@ -492,7 +492,7 @@ foreach well $vdd_wells {
     rect via1 [expr {$x1 + 100}] [expr {$vdd_rail + 74}] [expr {$x2 - 100}] [expr {$vdd_rail + 126}]
 }
 
-# channel: the vss track meets its rail past the right end
+# the vss track meets its rail past the right end
 set track_y [dict create]
 foreach net $tracks i [lsearch -all $tracks *] {
     dict set track_y $net [expr {$top_row_bottom - 640 - 160 * $i}]
