@@ -4,7 +4,7 @@ RTL = rtl/pelreadout_cosim.v rtl/pelreadout_cal.sv
 LAYOUT_DIR = build/layout
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout channel test signoff plots clean noise-table crossings
+.PHONY: all cosim layout layout-preamp layout-trimdac channel test signoff plots clean noise-table crossings
 
 all: cosim
 
@@ -18,9 +18,19 @@ $(COSIM_DIR)/pelreadout_cosim.so: $(RTL)
 	cd $(COSIM_DIR) && ngspice vlnggen pelreadout_cosim.v pelreadout_cal.sv > vlnggen.log 2>&1
 	test -f $@
 
-layout: $(LAYOUT_DIR)/pelreadout_trimdac.gds
+layout: layout-preamp layout-trimdac
+layout-preamp: $(LAYOUT_DIR)/pelreadout_preamp.gds
+layout-trimdac: $(LAYOUT_DIR)/pelreadout_trimdac.gds
 
-# magic writes the gds into its working folder and exits 0 on a script error, so the file is the test
+# magic exits 0 on a script error, so the written file is the test
+$(LAYOUT_DIR)/pelreadout_preamp.gds: layout/pelreadout_preamp.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $@
+	$(MAGIC) layout/pelreadout_preamp.tcl < /dev/null > $(LAYOUT_DIR)/pelreadout_preamp.log 2>&1 \
+		|| { tail -n 20 $(LAYOUT_DIR)/pelreadout_preamp.log; rm -f $@; exit 1; }
+	test -f $@
+
+# the dac script writes its gds into magic's working folder
 $(LAYOUT_DIR)/pelreadout_trimdac.gds: layout/pelreadout_trimdac.tcl
 	mkdir -p $(LAYOUT_DIR)
 	rm -f $@

@@ -1,5 +1,7 @@
-"""Generated the layout pictures in doc/ (pelreadout_trimdac_layout.png) from the GDS files
-that `make layout` writes under build/layout. Run with a Python that has the klayout module."""
+"""This script generated the layout PNGs in doc/ from the GDS files that `make layout` writes.
+
+Run it with a Python that has the klayout module ($PYTHON_EXE here): $PYTHON_EXE doc/layout.py
+"""
 
 import os
 import sys
@@ -8,30 +10,28 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILT = ROOT / "build" / "layout"
-CELLS = ["pelreadout_trimdac"]
-WIDTH = 1400
+LAYERS = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+
+# cell and image width in pixels
+CELLS = {"pelreadout_preamp": 1600, "pelreadout_trimdac": 1400}
 
 
-def picture(cell, layer_properties):
+def render(cell, width):
+    gds = ROOT / "build" / "layout" / f"{cell}.gds"
+    if not gds.is_file():
+        sys.exit(f"layout.py: no {gds}; run make layout first")
     view = lay.LayoutView()
-    view.load_layout(str(BUILT / f"{cell}.gds"))
-    view.load_layer_props(str(layer_properties))
     view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(LAYERS))
     view.max_hier()
-    box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+    box = view.active_cellview().cell.dbbox()
     view.zoom_box(box)
-    height = round(WIDTH * box.height() / box.width())
-    view.save_image(str(ROOT / "doc" / f"{cell}_layout.png"), WIDTH, height)
+    height = round(width * box.height() / box.width())
+    view.save_image(str(ROOT / "doc" / f"{cell}_layout.png"), width, height)
 
 
-def main():
-    layer_properties = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-    for cell in CELLS:
-        if not (BUILT / f"{cell}.gds").exists():
-            sys.exit(f"{cell}.gds is not built: run make layout")
-        picture(cell, layer_properties)
-
-
-if __name__ == "__main__":
-    main()
+for name, pixels in CELLS.items():
+    render(name, pixels)

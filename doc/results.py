@@ -43,22 +43,33 @@ def read_values(folder):
     return values
 
 
-def table(folder, configuration):
+def rows(folder, configuration):
     specs = limits(configuration)
-    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for name, row in read_values(folder).items():
-        figures = [f"{row[corner]:.4g}" if corner in row else "" for corner in CORNERS]
         spec = specs.get(name, {})
         limit = limit_text(spec) if spec else ""
         if spec.get("statistic"):
-            limit += f" ({spec['statistic']}, {spec.get('samples')} samples)"
-        lines.append(f"| {name} | {limit} | {row['unit']} | " + " | ".join(figures)
-                     + f" | {', '.join(sorted(row['netlists']))} |")
+            limit += f" ({spec['statistic']} of {spec.get('samples')})"
+        figures = [f"{row[corner]:.4g}" if corner in row else "" for corner in CORNERS]
+        yield [name, limit, row["unit"], *figures, ", ".join(sorted(row["netlists"]))]
+
+
+def markdown(folder, configuration):
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows(folder, configuration)]
+    return "\n".join(lines)
+
+
+def restructured(folder, configuration):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [["Row", "Limit", "Unit", *CORNERS, "From"], *rows(folder, configuration)]:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: results.py build/signoff/NAME/spec signoff/NAME.toml")
-    print(table(sys.argv[1], sys.argv[2]))
+    if len(sys.argv) != 4 or sys.argv[1] not in ("markdown", "rst"):
+        sys.exit("usage: results.py markdown|rst build/signoff/NAME/spec signoff/NAME.toml")
+    print((markdown if sys.argv[1] == "markdown" else restructured)(*sys.argv[2:]))
