@@ -44,7 +44,7 @@ xit0 t0 0 0 vdd vdd d0_b sky130_fd_sc_hd__inv_2
 xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
 xsw vdd 0 inp inn cal_d cal_db inp_int inn_int pelreadout_inswitch
 xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_out pelreadout_preamp
-xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b sum_p sum_n pelreadout_trimdac
+xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b cal_d cal_db sum_p sum_n pelreadout_trimdac
 
 * unused bias outputs see their own blocks' diodes
 xload_post ib_post ib_post vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -19,7 +19,7 @@ xsw vdd 0 inp inn low high inp_int inn_int pelreadout_inswitch
 xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_out pelreadout_preamp
 
 * trim dac, code 100000
-xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b sum_p sum_n pelreadout_trimdac
+xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b low high sum_p sum_n pelreadout_trimdac
 Rd5 high d5 100
 Rd4 low d4 100
 Rd3 low d3 100

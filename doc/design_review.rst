@@ -182,3 +182,70 @@ against the specification, the plan and the landed netlists.
      - serious
      - Dividers of 2.45 kohm drawn 5.73 um wide and 42 um long.
      - preamp_offset_sigma and pretrim_sigma rows (30 samples), dac_half_span row
+
+Review of the redrawn preamp
+----------------------------
+
+The preamp's topology changed in the redesign (summing nodes from vref, degenerated mirror,
+resistor units in parallel), so it went to one more reviewer who had only the
+specification, a description of the preamp and its netlist. The reviewer worked by hand and
+with small ngspice decks of its own. Figures in the first column are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - At gain-8 full scale (37.5 mV peak) the preamp alone gives -49.5 dBc of THD at tt
+       and -46.1 dBc at ss, low resistors, -20 C, and its large-signal gain is 2% high.
+       2/gm is 70% of the input pair's degeneration, and the half-size feedback pair
+       swings twice as far on its bias.
+     - serious
+     - No fix in this step. A full-size feedback pair with a 1/4 divider gave -73 to
+       -80 dBc in the reviewer's runs but 222 uV of output noise, over the budget.
+       The frame row holds the large-signal error at tt, and the stretch THD row is
+       measured by the model.
+     - frame row (tt), step_gain row, distortion bench (not built yet, listed as open)
+   * - P2
+     - Small-signal gain spreads from -1.19% at ff, high resistors, 85 C, vcm 0.2 V to
+       +0.55% at ss, low resistors, -20 C, because the input pair has 0.29 V of drain
+       headroom against the feedback pair's 0.53 V.
+     - serious
+     - The summing nodes were lowered to 0.26 V and the sink drop to 0.13 V, which gives
+       -0.79% at ff_hot.
+     - gain_error rows at every corner, make crossings
+   * - P3
+     - With hot, high resistors the sink drop rises to 0.18 V and the sinks sit 11 mV
+       inside triode at ff, which takes about 25% of the signal current.
+     - minor
+     - Sinks widened to 500/1.5 and their drop cut to 0.13 V. At ff_hot the sinks now
+       sit at their saturation edge (0.101 V against 0.102 V).
+     - gain_error and phase_margin_preamp rows at ff_hot
+   * - P4
+     - The full DAC swing, 2.2 to 3.4 mV, covers only 2.2 to 3.6 sigma of a 0.96 mV
+       pre-trim sigma.
+     - serious
+     - Not confirmed. The reviewer counted each unit once, but from code 0 to 63 every
+       unit moves from one summing node to the other, twice the differential current.
+       The DAC bench on the transistors gives a half-span of at least 4.7 mV, and the
+       reference device was narrowed to keep it above 4.5 mV after P2 and P3.
+     - dac_half_span and pretrim_sigma rows at every corner
+   * - P5
+     - The preamp's share of output noise is 169 uV at ff, high resistors, 85 C against
+       170 uV, with no margin for extraction.
+     - minor
+     - The 700 ohm source is booked in neither share. The project's noise bench gives
+       164 uV for the preamp at ff_hot, and extraction moved the output noise by 0.1 uV.
+     - noise_preamp row on the extracted preamp
+   * - P6
+     - The tails give 126.8 uA, not 135, because their 27 um fingers do not match the
+       reference's 6 um fingers.
+     - minor
+     - Tails drawn with 6 um fingers (27 fingers), and the sink reference rescaled so
+       that the fold keeps 45 uA.
+     - preamp layout (LVS), phase_margin_preamp row

@@ -1,33 +1,33 @@
 # device sizes as in cells/pelreadout_preamp.spice, w the total width in um
 set xmpb {w 12 l 2 nf 2}
 set xmpn {w 24 l 2 nf 4}
-set xmnb {w 35.6 l 1.5 nf 4}
+set xmnb {w 37.5 l 1.5 nf 5}
 set xmpc {w 12 l 2 nf 2}
 set xmcb {w 17.8 l 2 nf 2}
-set xmt1 {w 162 l 2 nf 6 count 2}
-set xmt2 {w 162 l 2 nf 6 count 2}
-set xmt3 {w 162 l 2 nf 6}
-set xmt4 {w 162 l 2 nf 6}
+set xmt1 {w 162 l 2 nf 27 count 2}
+set xmt2 {w 162 l 2 nf 27 count 2}
+set xmt3 {w 162 l 2 nf 27}
+set xmt4 {w 162 l 2 nf 27}
 set xm1 {w 200 l 1 nf 10 count 4}
 set xm2 {w 200 l 1 nf 10 count 4}
 set xm3 {w 200 l 1 nf 10 count 2}
 set xm4 {w 200 l 1 nf 10 count 2}
-set xmsp {w 400 l 1.5 nf 40 count 2}
-set xmsn {w 400 l 1.5 nf 40 count 2}
+set xmsp {w 500 l 1.5 nf 50 count 2}
+set xmsn {w 500 l 1.5 nf 50 count 2}
 set xmcp {w 80 l 2 nf 8}
 set xmcn {w 80 l 2 nf 8}
 set xmld {w 96 l 1 nf 12}
 set xmlh {w 96 l 1 nf 12}
 set xm6 {w 144 l 1 nf 18}
-set xm7 {w 200 l 1.5 nf 20}
+set xm7 {w 250 l 1.5 nf 25}
 set xr1 {w 5.73 l 8 count 8}
 set xr2 {w 5.73 l 8 count 4}
-set xrs {w 5.73 l 11.25 count 4}
+set xrs {w 5.73 l 8.9 count 4}
 set xrd {w 5.73 l 42}
-set xr7 {w 5.73 l 23.9}
-set xrnb {w 1.41 l 33.5}
+set xr7 {w 5.73 l 19.2}
+set xrnb {w 1.41 l 27}
 set xrca {w 1.41 l 65}
-set xrcb {w 1.41 l 23}
+set xrcb {w 1.41 l 19.2}
 set xrl {w 1.41 l 8.3}
 set xrz {w 1.41 l 5}
 set xcc {w 45 l 45}
