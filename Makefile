@@ -46,10 +46,10 @@ test: cosim
 signoff: cosim layout
 	signoff run signoff/pelreadout.toml
 
-# per-device noise at one corner, for example make noise-table CORNER=ss_hot
+# per-device noise at one corner on the schematic, whose device names are readable, for example make noise-table CORNER=ss_hot
 CORNER ?= ff_hot
 noise-table: cosim layout
-	signoff sim signoff/pelreadout.toml noise --corner $(CORNER)
+	signoff sim signoff/pelreadout.toml noise --corner $(CORNER) --schematic
 	$(PYTHON) benches/noise_table.py build/signoff/pelreadout.sim.noise/spec/noise/$(CORNER)/noise_summary.txt
 
 # each block's bench once at the crossings that the locked corners leave out
