@@ -148,8 +148,8 @@ against the specification, the plan and the landed netlists.
        replaces, half the signal current is lost, and the preamp loop's crossover falls
        to 8 or 9 MHz.
      - blocking
-     - The sinks stay MOS current sources (400/1.5, four of them) over 178 ohm of
-       degeneration each, saturated at every corner.
+     - The sinks stay MOS current sources (500/1.5, four of them) over res_high_po
+       degeneration of 0.13 V, saturated at every corner.
      - noise_preamp and noise_chain rows at ss_hot and ff_hot, per-device table
        (make noise-table), phase_margin_preamp and bandwidth rows
    * - V2
@@ -164,7 +164,7 @@ against the specification, the plan and the landed netlists.
        1.62 V with high resistors, which leaves the input pair 0.11 V at vcm 0.2 V and
        drops the gain by 6 to 8%.
      - serious
-     - The summing nodes hang from a divider of vref at 0.28 V. A replica that follows
+     - The summing nodes hang from a divider of vref at 0.26 V. A replica that follows
        vcm was rejected, because with vcm at 0.5 V it lifts the summing nodes above the
        0.58 V that the fold mirror allows at ss_cold.
      - ff_hot corner (gain error, step gain and noise rows), make crossings

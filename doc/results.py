@@ -33,25 +33,42 @@ def limit_text(spec):
     return f"at least {spec['min']:g}"
 
 
+def drawn_cells(configuration):
+    data = tomllib.loads((ROOT / configuration).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
+def corner_of(where):
+    """tt from "tt", "tt sample 3" or "tt, sigma of 30 samples"."""
+    return where.split(",")[0].split(" ")[0]
+
+
 def read_values(folder):
+    """Each row's figure at each corner, the largest in magnitude where samples give several."""
     values = {}
     with open(Path(folder) / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
             row = values.setdefault(record["row"], {"unit": record["unit"], "netlists": set()})
-            row[record["where"]] = float(record["value"])
+            corner, value = corner_of(record["where"]), float(record["value"])
+            if corner not in row or abs(value) > abs(row[corner]):
+                row[corner] = value
             row["netlists"].add(NETLISTS.get(record["netlist"], record["netlist"]))
     return values
 
 
 def rows(folder, configuration):
     specs = limits(configuration)
+    drawn = drawn_cells(configuration)
     for name, row in read_values(folder).items():
         spec = specs.get(name, {})
         limit = limit_text(spec) if spec else ""
         if spec.get("statistic"):
             limit += f" ({spec['statistic']} of {spec.get('samples')})"
         figures = [f"{row[corner]:.4g}" if corner in row else "" for corner in CORNERS]
-        yield [name, limit, row["unit"], *figures, ", ".join(sorted(row["netlists"]))]
+        source = ", ".join(sorted(row["netlists"]))
+        if source == "schematic" and drawn:
+            source += ", " + " and ".join(cell.removeprefix("pelreadout_") for cell in drawn) + " extracted"
+        yield [name, limit, row["unit"], *figures, source]
 
 
 def markdown(folder, configuration):

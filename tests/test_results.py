@@ -1,0 +1,31 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases" / "results"
+spec = importlib.util.spec_from_file_location("results", Path(__file__).parent.parent / "doc" / "results.py")
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+
+@pytest.mark.parametrize("name", ["values.csv", "values_reversed.csv"])
+def test_worst_sample_in_either_order(tmp_path, name):
+    shutil.copy(CASES / name, tmp_path / "values.csv")
+    values = results.read_values(tmp_path)
+    assert values["offset"]["tt"] == pytest.approx(-0.30)
+    assert values["spread"]["tt"] == pytest.approx(0.85)
+    assert values["gain"]["ff_hot"] == pytest.approx(-0.7)
+    assert values["gain"]["netlists"] == {"extracted"}
+
+
+def test_corner_names():
+    assert results.corner_of("ss_hot sample 12") == "ss_hot"
+    assert results.corner_of("ff_cold, sigma of 30 samples") == "ff_cold"
+    assert results.corner_of("tt") == "tt"
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results.read_values(tmp_path)

@@ -21,42 +21,65 @@ The preamp is a current-feedback instrumentation amplifier with a gain of 4, the
 non-inverting op-amp with ladder taps for gains of 2, 4, 6 and 8, and the filter a unity-gain
 Sallen-Key section. Every analog block is a hand-written SPICE subcircuit of SKY130 devices
 in `cells/`, and the controller is SystemVerilog in `rtl/`, run inside ngspice through
-d_cosim and Verilator. The trim DAC is drawn by a Magic Tcl script in `layout/`, and the
-channel is simulated with its extracted netlist.
+d_cosim and Verilator. The preamp and the trim DAC are drawn by Magic Tcl scripts in
+`layout/`, and the channel is simulated with their extracted netlists.
 
 ## Results
 
-All figures below are from the schematic (no block is drawn or extracted yet), from one
-run of `signoff run signoff/pelreadout.toml` that `.ci/run` made in a clean clone on
-2026-12-24. The corners are those of the specification: tt at 1.8 V and 27 C; ss_hot at
-1.62 V and 85 C and ss_cold at 1.62 V and -20 C, both with high resistors and capacitors;
-ff_cold at 1.98 V and -20 C with low ones. Gains 16 and 24 lie between the gain 8 and gain
-32 figures shown. The signoff verdict of that run is SIGNOFF OPEN, so nothing is signed off.
+The figures below come from one run of `.ci/run` in a clean clone of commit 92cec43 on
+2026-12-25, which ran `signoff run` on every configuration in `signoff/`. The preamp and the
+trim DAC were simulated from their extracted layouts (capacitance only) and every other block
+from its schematic. The corners are those of the specification: tt at 1.8 V and 27 C;
+ss_hot and ff_hot at 1.62 V and 85 C and ss_cold at 1.62 V and -20 C, all three with high
+resistors and capacitors; ff_cold at 1.98 V and -20 C with low ones. The input common mode is
+0.35 V at tt, 0.5 V at ss_cold and 0.2 V elsewhere. Rows with samples give the sigma of 30
+fixed-seed mismatch samples, and offset_calibrated_mismatch the worst of 5. Output noise is
+an estimate from .noise with the controls held. The table was printed by `doc/results.py`
+from that run.
 
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|---|
-| Output noise, gain 16, 1 kHz to 10 MHz (.noise with the controls held: an estimate) | at most 230 | uV | 235 | 259 | 214 | 210 | missed |
-| -3 dB bandwidth, gain 8 | 0.75 to 1.3 | MHz | 0.994 | 0.912 | 0.963 | 1.001 | met |
-| -3 dB bandwidth, gain 32 | 0.75 to 1.3 | MHz | 0.989 | 0.907 | 0.959 | 0.999 | met |
-| Gain error, gain 8 | -1.5 to 1.5 | % | +0.01 | -0.46 | -0.17 | +0.09 | met |
-| Gain error, gain 32 | -1.5 to 1.5 | % | -0.03 | -0.51 | -0.21 | +0.06 | met |
-| Offset after calibration, gain 16 | -0.6 to 0.6 | mV | 0.039 | 0.080 | 0.054 | 0.090 | met |
-| Done after reset release | at most 40 | clocks | 32 | 32 | 32 | 32 | met |
-| Settled step gain error, gain 16 | -2 to 2 | % | +0.14 | -0.43 | -0.01 | +0.32 | met |
-| Power after calibration | at most 4.5 | mW | 3.42 | tt only | tt only | tt only | met |
-| Worst settled error over a frame, all gains | at most 2 | % | 1.18 | tt only | tt only | tt only | met |
-| Phase margin, preamp loop | at least 55 | deg | 71 | 74 | 79 | 67 | met |
-| Phase margin, postamp at gain 2 | at least 55 | deg | 70 | 73 | 71 | 65 | met |
-| Phase margin, filter amplifier | at least 55 | deg | 82 | 89 | 74 | 74 | met |
-| Phase margin, driver at the ADC load | at least 55 | deg | 88 | 94 | 76 | 68 | met |
-| Op-amp follower error, 0.6 to 1.2 V (project row) | at most 5 | mV | 0.46 | 0.82 | 0.45 | 0.32 | met |
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | From |
+|---|---|---|---|---|---|---|---|---|
+| noise_gain16 | at most 230 | uV | 179.2 | 200.5 | 161.8 | 201.1 | 157.8 | schematic, preamp and trimdac extracted |
+| bandwidth_gain8 | 0.75 to 1.3 | MHz | 1.013 | 0.9351 | 0.9864 | 0.914 | 1.012 | schematic, preamp and trimdac extracted |
+| bandwidth_gain16 | 0.75 to 1.3 | MHz | 1.012 | 0.9341 | 0.9857 | 0.9128 | 1.012 | schematic, preamp and trimdac extracted |
+| bandwidth_gain24 | 0.75 to 1.3 | MHz | 1.011 | 0.9319 | 0.984 | 0.9107 | 1.011 | schematic, preamp and trimdac extracted |
+| bandwidth_gain32 | 0.75 to 1.3 | MHz | 1.009 | 0.9288 | 0.9816 | 0.9076 | 1.01 | schematic, preamp and trimdac extracted |
+| gain_error_gain8 | -1.5 to 1.5 | % | 0.1277 | 0.2071 | -0.1766 | -0.7739 | 0.3596 | schematic, preamp and trimdac extracted |
+| gain_error_gain16 | -1.5 to 1.5 | % | 0.1091 | 0.1833 | -0.1932 | -0.8008 | 0.3434 | schematic, preamp and trimdac extracted |
+| gain_error_gain24 | -1.5 to 1.5 | % | 0.09047 | 0.1596 | -0.2097 | -0.8276 | 0.3273 | schematic, preamp and trimdac extracted |
+| gain_error_gain32 | -1.5 to 1.5 | % | 0.0719 | 0.136 | -0.2262 | -0.8544 | 0.3111 | schematic, preamp and trimdac extracted |
+| offset_calibrated | -0.6 to 0.6 | mV | -0.009107 | -0.01481 | -0.101 | -0.08359 | 0.005103 | schematic, preamp and trimdac extracted |
+| offset_calibrated_mismatch | -0.6 to 0.6 | mV | 0.1756 |  |  |  |  | schematic, preamp and trimdac extracted |
+| done_clocks | at most 40 | clocks | 32 | 32 | 32 | 32 | 32 | schematic, preamp and trimdac extracted |
+| step_gain | -2 to 2 | % | 0.3398 | 0.3049 | 0.07135 | -0.7155 | 0.6828 | schematic, preamp and trimdac extracted |
+| frame | at most 2 | % | 1.687 |  |  |  |  | schematic, preamp and trimdac extracted |
+| power | at most 4.5 | mW | 4.076 |  |  |  |  | schematic, preamp and trimdac extracted |
+| phase_margin_preamp | at least 55 | deg | 67.98 | 71.76 | 75.06 | 72.7 | 64.99 | schematic, preamp and trimdac extracted |
+| phase_margin_postamp | at least 55 | deg | 78.01 | 81.03 | 80.94 | 83.94 | 73.49 | schematic, preamp and trimdac extracted |
+| phase_margin_filter | at least 55 | deg | 82.75 | 89.77 | 75.8 | 91.7 | 75.23 | schematic, preamp and trimdac extracted |
+| phase_margin_driver | at least 55 | deg | 87.81 | 94.47 | 75.94 | 96.05 | 67.89 | schematic, preamp and trimdac extracted |
+| noise_preamp | at most 170 | uV |  | 163.1 |  | 164.2 |  | schematic, preamp and trimdac extracted |
+| noise_chain | at most 105 | uV |  | 98.55 |  | 98.73 |  | schematic, preamp and trimdac extracted |
+| follower_range | at most 5 | mV | 0.4571 | 0.8249 | 0.4498 | 1.239 | 0.3158 | schematic, preamp and trimdac extracted |
+| dac_half_span | at least 4.5 | mV | 4.943 | 4.735 | 4.805 | 5.86 | 4.745 | schematic, preamp and trimdac extracted |
+| pretrim_sigma | at most 1.125 (sigma of 30) | mV | 0.8561 | 0.8959 | 0.8637 | 0.9103 | 0.8117 | schematic, preamp and trimdac extracted |
+| preamp_offset_sigma | at most 1.06 (sigma of 30) | mV | 0.9533 |  |  |  |  | schematic, preamp and trimdac extracted |
+| preamp_gain_sigma | at most 0.5 (sigma of 30) | % | 0.1425 |  |  |  |  | schematic, preamp and trimdac extracted |
+| driver_offset_sigma | at most 2 (sigma of 30) | mV | 1.363 |  |  |  |  | schematic, preamp and trimdac extracted |
+| latch_offset_sigma | at most 4 (sigma of 30) | mV | 2.514 |  |  |  |  | schematic, preamp and trimdac extracted |
 
-Five fixed-seed tt mismatch samples of the same channel transient ended within 0.445 mV
-of zero offset (limit 0.6 mV). The planted fault `tests/faults/ladder_tap.patch` was caught
-by the gain error row at gain 24 (-20.4 %). Output noise at gain 16 is over its limit at tt
-and ss_hot, and the model, logic and flow rows (calibration yield, code agreement, the
-controller's bench and reset test, routing and timing) are not built yet; each stands in
-`signoff/pending` with its reason, and `.ci/run` prints that list.
+The verdict of `signoff/pelreadout.toml` is SIGNOFF OPEN: every transistor row above is met
+at every corner, and the planted ladder-tap fault was caught. What stays open is the
+calibration model (yield and code agreement), the controller's own bench and reset test,
+its OpenROAD flow (route violations, slacks and derate), the distortion row and two planted
+faults, each listed with its reason in `signoff/pending`, which `.ci/run` prints. The
+drawn blocks' own configurations, `signoff/pelreadout_preamp.toml` and
+`signoff/pelreadout_trimdac.toml`, end in SIGNOFF PASS (zero DRC errors, LVS match, the
+preamp's input noise and the DAC's code-31 to code-32 step on the extraction, and the DAC's
+missing-unit layout fault caught by LVS). Only SIGNOFF PASS is signed off, so the channel
+is not. Each whole-channel transient took 290 to 355 s of CPU and the frame 637 s, over the
+3 minutes a transient that the CI budget assumed, because the extracted preamp holds every
+finger as a device. The whole `.ci/run` took 23 minutes.
 
 ## Use
 
