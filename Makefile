@@ -23,18 +23,10 @@ layout-preamp: $(LAYOUT_DIR)/pelreadout_preamp.gds
 layout-trimdac: $(LAYOUT_DIR)/pelreadout_trimdac.gds
 
 # magic exits 0 on a script error, so the written file is the test
-$(LAYOUT_DIR)/pelreadout_preamp.gds: layout/pelreadout_preamp.tcl
+$(LAYOUT_DIR)/%.gds: layout/%.tcl
 	mkdir -p $(LAYOUT_DIR)
 	rm -f $@
-	$(MAGIC) layout/pelreadout_preamp.tcl < /dev/null > $(LAYOUT_DIR)/pelreadout_preamp.log 2>&1 \
-		|| { tail -n 20 $(LAYOUT_DIR)/pelreadout_preamp.log; rm -f $@; exit 1; }
-	test -f $@
-
-# the dac script writes its gds into magic's working folder
-$(LAYOUT_DIR)/pelreadout_trimdac.gds: layout/pelreadout_trimdac.tcl
-	mkdir -p $(LAYOUT_DIR)
-	rm -f $@
-	cd $(LAYOUT_DIR) && $(MAGIC) ../../layout/pelreadout_trimdac.tcl < /dev/null > pelreadout_trimdac.log 2>&1
+	$(MAGIC) $< < /dev/null > $(LAYOUT_DIR)/$*.log 2>&1 || { tail -n 20 $(LAYOUT_DIR)/$*.log; rm -f $@; exit 1; }
 	test -f $@
 
 channel: cosim layout

@@ -41,7 +41,8 @@ summing nodes, decided by a second latch that compares the filter output with vr
 search keeps or clears each bit, so it would leave up to one LSB on one side. A half-unit
 cell of the DAC therefore adds half an LSB while cal is asserted and moves to the other
 summing node at release, which centres the residual on zero. The DAC's half-span is at least
-4.7 mV at the input at every corner, with an LSB of 0.15 to 0.19 mV.
+4.74 mV at the input at every corner, with an LSB of 0.150 to 0.186 mV (dac_half_span row of
+the run in the performance table, preamp and DAC extracted).
 
 .. list-table::
    :header-rows: 1

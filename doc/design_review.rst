@@ -216,15 +216,16 @@ with small ngspice decks of its own. Figures in the first column are the reviewe
        +0.55% at ss, low resistors, -20 C, because the input pair has 0.29 V of drain
        headroom against the feedback pair's 0.53 V.
      - serious
-     - The summing nodes were lowered to 0.26 V and the sink drop to 0.13 V, which gives
-       -0.79% at ff_hot.
+     - The summing nodes were lowered to 0.26 V and the sink drop to 0.13 V. The ac bench
+       then gives -0.80% at ff_hot (CI run of 5dc29be, preamp and DAC extracted).
      - gain_error rows at every corner, make crossings
    * - P3
      - With hot, high resistors the sink drop rises to 0.18 V and the sinks sit 11 mV
        inside triode at ff, which takes about 25% of the signal current.
      - minor
      - Sinks widened to 500/1.5 and their drop cut to 0.13 V. At ff_hot the sinks now
-       sit at their saturation edge (0.101 V against 0.102 V).
+       sit at their saturation edge (0.101 V against 0.102 V, an operating point on the
+       schematic made while designing).
      - gain_error and phase_margin_preamp rows at ff_hot
    * - P4
      - The full DAC swing, 2.2 to 3.4 mV, covers only 2.2 to 3.6 sigma of a 0.96 mV
@@ -239,8 +240,9 @@ with small ngspice decks of its own. Figures in the first column are the reviewe
      - The preamp's share of output noise is 169 uV at ff, high resistors, 85 C against
        170 uV, with no margin for extraction.
      - minor
-     - The 700 ohm source is booked in neither share. The project's noise bench gives
-       164 uV for the preamp at ff_hot, and extraction moved the output noise by 0.1 uV.
+     - The 700 ohm source is booked in neither share. The noise_preamp row gives 164 uV at
+       ff_hot (CI run of 5dc29be, preamp extracted), and the extraction moved the output
+       noise by 0.1 uV against the schematic in a run made while designing.
      - noise_preamp row on the extracted preamp
    * - P6
      - The tails give 126.8 uA, not 135, because their 27 um fingers do not match the

@@ -304,5 +304,5 @@ tap p $substrate_x [expr {$substrate_x + 2.0}] [expr {$switch_y - 7.0}]
 pin vss m1 $substrate_x [expr {$switch_y - 7.3}] [expr {$substrate_x + 2.0}] [expr {$switch_y - 6.7}]
 
 select top cell
-gds write pelreadout_trimdac
+gds write build/layout/pelreadout_trimdac.gds
 quit -noprompt
