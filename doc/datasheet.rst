@@ -113,7 +113,7 @@ and out_high.
 Performance
 -----------
 
-The figures below come from one run of ``.ci/run`` in a clean clone of commit 5dc29be on
+The figures below come from one run of ``.ci/run`` in a clean clone of commit 3026391 on
 2026-12-25, which ran ``signoff run signoff/pelreadout.toml``. The preamp and the trim DAC
 were simulated from their extracted layouts (capacitance only), every other block from its
 schematic with estimated wire loads. The corners are tt at 1.8 V and 27 C; ss_hot and ff_hot

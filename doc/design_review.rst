@@ -217,7 +217,7 @@ with small ngspice decks of its own. Figures in the first column are the reviewe
        headroom against the feedback pair's 0.53 V.
      - serious
      - The summing nodes were lowered to 0.26 V and the sink drop to 0.13 V. The ac bench
-       then gives -0.80% at ff_hot (CI run of 5dc29be, preamp and DAC extracted).
+       then gives -0.80% at ff_hot (CI run of 3026391, preamp and DAC extracted).
      - gain_error rows at every corner, make crossings
    * - P3
      - With hot, high resistors the sink drop rises to 0.18 V and the sinks sit 11 mV
@@ -241,7 +241,7 @@ with small ngspice decks of its own. Figures in the first column are the reviewe
        170 uV, with no margin for extraction.
      - minor
      - The 700 ohm source is booked in neither share. The noise_preamp row gives 164 uV at
-       ff_hot (CI run of 5dc29be, preamp extracted), and the extraction moved the output
+       ff_hot (CI run of 3026391, preamp extracted), and the extraction moved the output
        noise by 0.1 uV against the schematic in a run made while designing.
      - noise_preamp row on the extracted preamp
    * - P6

@@ -26,7 +26,7 @@ d_cosim and Verilator. The preamp and the trim DAC are drawn by Magic Tcl script
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 5dc29be on
+The figures below come from one run of `.ci/run` in a clean clone of commit 3026391 on
 2026-12-25, which ran `signoff run` on every configuration in `signoff/`. The preamp and the
 trim DAC were simulated from their extracted layouts (capacitance only) and every other block
 from its schematic. The corners are those of the specification: tt at 1.8 V and 27 C;
@@ -77,9 +77,9 @@ drawn blocks' own configurations, `signoff/pelreadout_preamp.toml` and
 `signoff/pelreadout_trimdac.toml`, end in SIGNOFF PASS (zero DRC errors, LVS match, the
 preamp's input noise and the DAC's code-31 to code-32 step on the extraction, and the DAC's
 missing-unit layout fault caught by LVS). Only SIGNOFF PASS is signed off, so the channel
-is not. Each whole-channel transient took 236 to 294 s of CPU and the frame 409 s, over the
+is not. Each whole-channel transient took 221 to 247 s of CPU and the frame 412 s, over the
 3 minutes a transient that the CI budget assumed, because the extracted preamp holds every
-finger as a device. The whole `.ci/run` took 22 minutes, and its 42 tests passed.
+finger as a device. The whole `.ci/run` took 14 minutes, and its 42 tests passed.
 
 ## Use
 
