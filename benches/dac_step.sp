@@ -59,6 +59,7 @@ save v(pre_out) v(vdd)
 setplot const
 let supply = vector(1)
 let outputs = vector(9)
+let released = 0
 let index = 0
 op
 let const.supply[0] = v(vdd)
@@ -81,6 +82,18 @@ foreach code 0 1 2 4 8 16 32 31 63
   let const.outputs[const.index] = v(pre_out)
   let const.index = const.index + 1
 end
+
+* mid code with the half unit moved back by cal
+let level5 = const.supply
+alter Vt5 dc = $&level5
+alter Vt4 dc = 0
+alter Vt3 dc = 0
+alter Vt2 dc = 0
+alter Vt1 dc = 0
+alter Vt0 dc = 0
+alter Vcal dc = 0
+op
+let const.released = v(pre_out)
 setplot const
 
 * steps referred to the input, positive where a higher code lowers the output
@@ -94,6 +107,7 @@ let full_mv = 1000 * (outputs[0] - outputs[8]) / 4
 let lsb_mv = abs(full_mv) / 63
 let half_span_mv = abs(full_mv) / 2
 let msb_dnl_lsb = 63 * (outputs[7] - outputs[6]) / (outputs[0] - outputs[8]) - 1
+let half_step_mv = 1000 * (released - outputs[6]) / 4
 echo "step0_mv = $&step0_mv"
 echo "step1_mv = $&step1_mv"
 echo "step2_mv = $&step2_mv"
@@ -103,6 +117,7 @@ echo "step5_mv = $&step5_mv"
 echo "lsb_mv = $&lsb_mv"
 echo "half_span_mv = $&half_span_mv"
 echo "msb_dnl_lsb = $&msb_dnl_lsb"
+echo "half_step_mv = $&half_step_mv"
 rusage time
 .endc
 .end
