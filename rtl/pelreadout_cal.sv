@@ -50,23 +50,29 @@ module pelreadout_cal (
         return phase(s, SEARCH_START, 6);
     endfunction
 
+    function automatic int tuning_bit(input logic [5:0] s);
+        return (int'(s) < int'(TUNE_START) + 3) ? 1 : 0;
+    endfunction
+
+    function automatic int search_bit(input logic [5:0] s);
+        return 5 - (int'(s) - int'(SEARCH_START)) / 3;
+    endfunction
+
     // a trial bit is kept when the channel is still on its own side of the target
     always_comb begin
         ftrim_next = ftrim;
         trim_next  = trim;
 
         if (tuning_phase(step) == 2'd2) begin
-            automatic int bit_index = (int'(step) < int'(TUNE_START) + 3) ? 1 : 0;
-            ftrim_next[bit_index] = tune_fast;
-            if (bit_index == 1)
+            ftrim_next[tuning_bit(step)] = tune_fast;
+            if (tuning_bit(step) == 1)
                 ftrim_next[0] = 1'b1;
         end
 
         if (search_phase(step) == 2'd2) begin
-            automatic int bit_index = 5 - (int'(step) - int'(SEARCH_START)) / 3;
-            trim_next[bit_index] = out_high;
-            if (bit_index > 0)
-                trim_next[bit_index - 1] = 1'b1;
+            trim_next[search_bit(step)] = out_high;
+            if (search_bit(step) > 0)
+                trim_next[search_bit(step) - 1] = 1'b1;
         end
     end
 
