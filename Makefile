@@ -4,7 +4,7 @@ RTL = rtl/pelreadout_cosim.v rtl/pelreadout_cal.sv
 LAYOUT_DIR = build/layout
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout layout-preamp layout-trimdac channel test signoff plots clean noise-table crossings
+.PHONY: all cosim layout layout-preamp layout-trimdac channel test signoff plots clean noise-table crossings flow
 
 all: cosim
 
@@ -28,6 +28,10 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 	rm -f $@
 	$(MAGIC) $< < /dev/null > $(LAYOUT_DIR)/$*.log 2>&1 || { tail -n 20 $(LAYOUT_DIR)/$*.log; rm -f $@; exit 1; }
 	test -f $@
+
+# the controller through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 channel: cosim layout
 	signoff sim signoff/pelreadout.toml channel --corner tt --samples 0

@@ -1,0 +1,28 @@
+current_design pelreadout_cal
+
+create_clock -name clk -period 1000 [get_ports clk]
+
+# on-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# every input arrives through a buf_2, as the latch outputs do in the core
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+
+# rst_n and gain come from pads. The bench releases rst_n 0.2 us after a rising edge and holds gain,
+# and either may move up to half a period after the edge.
+set pads [get_ports {rst_n gain[*]}]
+set_input_delay -clock clk -min 200 $pads
+set_input_delay -clock clk -max 500 $pads
+
+# the latches are clocked by tune_clk and offset_clk, so their outputs move no sooner than a register,
+# two buf_2 and the latch after the edge, and they have half a period to decide
+set latches [get_ports {tune_fast out_high}]
+set_input_delay -clock clk -min 0.5 $latches
+set_input_delay -clock clk -max 500 $latches
+
+# each output drives a buf_2 and an inv_2 in the core (6.2 fF) and its wire, and must move within
+# the first half of the period so that the core's switches and latches settle in the second
+set_load 0.01 [all_outputs]
+set_output_delay -clock clk -min 0 [all_outputs]
+set_output_delay -clock clk -max 500 [all_outputs]

@@ -92,14 +92,17 @@ Two commands do all set-up on a fresh machine, from the project's root:
 
 Other targets: `make layout` draws the blocks that have layouts under `build/layout/`,
 `make noise-table CORNER=ss_hot` prints the output noise of each block and of the largest
-devices at one corner, and `make crossings` runs the short benches at the crossings of the
-specification's ranges that the locked corners leave out (outside CI).
+devices at one corner, `make crossings` runs the short benches at the crossings of the
+specification's ranges that the locked corners leave out (outside CI), and `make flow` takes the
+controller through the stock OpenROAD flow into `build/flow/` and prints its route violations,
+slacks and derate.
 
 Sign-off uses `signoff`, the machine's sign-off command, which the project needs and does
 not contain: `signoff run signoff/pelreadout.toml`. Only a last line of SIGNOFF PASS is
 signed off. Items not yet met stand in `signoff/pending`, and `.ci/run` prints them.
 
 The project also needs ngspice with d_cosim and `ngspice vlnggen`, Verilator, Magic, GNU make,
+OpenROAD Flow Scripts under `$FLOW_HOME` (with Yosys's built-in slang reader),
 Python 3 with NumPy and pytest (and matplotlib for `make plots`), and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Files
@@ -110,6 +113,7 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), and the SKY130
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice decks and the command benches' scripts |
 | `layout/` | Magic Tcl scripts that draw the blocks with layouts |
+| `flow/` | the controller's OpenROAD configuration, its constraints and the script that runs and judges the flow |
 | `crossings/` | the configuration of the crossing runs |
 | `signoff/` | the configurations, the copy of the specification's limits, and the open items |
 | `tests/` | tests of the measurement code, with `cases/` and `faults/` |
