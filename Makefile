@@ -57,6 +57,8 @@ crossings: cosim layout
 clean:
 	rm -rf build
 
+# the yield histogram reads the model's runs from the last make signoff
 plots: channel
 	signoff sim signoff/pelreadout.toml ac --corner tt
+	signoff sim signoff/pelreadout.toml noise --corner tt
 	$(PYTHON) doc/plots.py

@@ -219,6 +219,7 @@ def body():
         "residual_worst_mv": result.worst_mv,
         "lsb_mv": fit.lsb_mv,
         "preamp_gain": fit.preamp_gain,
+        "transconductance_ratio": fit.transconductance_ratio,
         "chain_gain32": fit.chain_gain32,
         "chain_gain16": fit.chain_gain16,
         "half_step_mv": fit.half_step_mv,

@@ -1,4 +1,4 @@
-"""Draws the datasheet's plots from the runs that `make plots` leaves in build/."""
+"""Draws the datasheet's plots from the runs that `make plots` and `make signoff` leave in build/."""
 
 import sys
 from pathlib import Path
@@ -12,6 +12,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 GAINS = (8, 16, 24, 32)
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 
 
 def response(folder):
@@ -47,15 +48,49 @@ def calibration(folder):
     fig.savefig(ROOT / "doc" / "calibration_tt.png")
 
 
+def noise(folder):
+    data = np.loadtxt(folder / "noise_density.txt")
+    frequency, density = data[:, 0], data[:, 1]
+    fig, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.loglog(frequency, density * 1e9)
+    axis.set_xlim(1e3, 1e7)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.set_title("Output noise density, gain 16, tt, .noise estimate, drawn blocks extracted")
+    axis.grid(True, which="both", alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "noise_tt.png")
+
+
+def yield_histogram(folders):
+    fig, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    bins = np.linspace(-0.7, 0.7, 57)
+    for corner, folder in folders.items():
+        residuals = np.loadtxt(folder / "residuals.txt")
+        axis.hist(residuals, bins=bins, histtype="step", label=corner)
+    for limit in (-0.6, 0.6):
+        axis.axvline(limit, color="black", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("offset at gain 16 after calibration (mV)")
+    axis.set_ylabel("draws of 1000")
+    axis.set_title("Calibration model, 1000 mismatch draws a corner")
+    axis.legend(loc="upper left", fontsize="small")
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "yield_histogram.png")
+
+
 def main():
     ac = RUNS / "pelreadout.sim.ac" / "spec" / "ac" / "tt"
     channel = RUNS / "pelreadout.sim.channel" / "spec" / "channel" / "tt"
-    for folder in (ac, channel):
+    noise_run = RUNS / "pelreadout.sim.noise" / "spec" / "noise" / "tt"
+    models = {corner: RUNS / "pelreadout" / "spec" / "model" / corner for corner in CORNERS}
+    for folder in (ac, channel, noise_run, *models.values()):
         if not folder.is_dir():
-            print(f"plots: no run in {folder}; run make plots", file=sys.stderr)
+            print(f"plots: no run in {folder}; run make signoff and make plots", file=sys.stderr)
             return 1
     response(ac)
     calibration(channel)
+    noise(noise_run)
+    yield_histogram(models)
     return 0
 
 

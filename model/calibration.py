@@ -12,6 +12,9 @@ BITS = 6
 MID_CODE = 1 << (BITS - 1)
 LIMIT_MV = 0.6
 
+# the feedback pair senses half the output through its dividers
+DIVIDER = 0.5
+
 
 @dataclass(frozen=True)
 class Spread:
@@ -53,6 +56,11 @@ class Fit:
     @property
     def lsb_mv(self):
         return sum(self.bit_steps_mv) / (2 ** BITS - 1)
+
+    @property
+    def transconductance_ratio(self):
+        """Input pair's over feedback pair's, each with its degeneration: the gain is this over the divider."""
+        return self.preamp_gain * DIVIDER
 
 
 def dac_shift_mv(fit, code):
