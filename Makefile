@@ -4,7 +4,7 @@ RTL = rtl/pelreadout_cosim.v rtl/pelreadout_cal.sv
 LAYOUT_DIR = build/layout
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout layout-preamp layout-trimdac channel test signoff plots clean noise-table crossings
+.PHONY: all cosim layout layout-preamp layout-trimdac channel test signoff plots clean noise-table crossings thd-check
 
 all: cosim
 
@@ -49,6 +49,10 @@ CROSSINGS = ss_cold_low_rc,ss_cold_low_rc_vcm02,tt_vcm02,tt_vcm05,ss_hot_vcm05,s
 crossings: cosim layout
 	signoff sim crossings/pelreadout_crossings.toml ac noise stability follower channel \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings -j 2
+
+# the distortion model's check against a transistor transient at tt and 1.62 V, once, outside CI
+thd-check: cosim layout
+	signoff sim benches/thd_check.toml distortion_tran --corner tt --at vdd=1.62 --out build/thd-check
 
 clean:
 	rm -rf build

@@ -92,8 +92,10 @@ Two commands do all set-up on a fresh machine, from the project's root:
 
 Other targets: `make layout` draws the blocks that have layouts under `build/layout/`,
 `make noise-table CORNER=ss_hot` prints the output noise of each block and of the largest
-devices at one corner, and `make crossings` runs the short benches at the crossings of the
-specification's ranges that the locked corners leave out (outside CI).
+devices at one corner, `make crossings` runs the short benches at the crossings of the
+specification's ranges that the locked corners leave out, and `make thd-check` checks the
+distortion model against a 1 ms transistor transient with a 100 kHz sine at tt and 1.62 V
+(both outside CI).
 
 Sign-off uses `signoff`, the machine's sign-off command, which the project needs and does
 not contain: `signoff run signoff/pelreadout.toml`. Only a last line of SIGNOFF PASS is
