@@ -15,14 +15,17 @@ XM1LP c1l f0_b out vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4
 XM1MN c1m f1 out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ same switch as the lsb, zero at 1/(ron c) stays above 70 mhz
 XM1MP c1m f1_b out vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ carries the top of the swing
 
-* c2 bank to ground, switched at the vss side
+* c2 bank to ground, switched at the plus side
+* a switch at the vss side left an unselected plate following plus below ground, into the switch's junction
 XC2 plus vss sky130_fd_pr__cap_mim_m3_1 w=48.78 l=48.78 $ 4.8 pf, c2/c1 = 0.75
-XC2L plus c2l sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15 $ 1.0 pf
-XC2M plus c2m sky130_fd_pr__cap_mim_m3_1 w=31.41 l=31.41 $ 2.0 pf
-XM2L c2l f0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source at vss, about 300 ohm
-XM2M c2m f1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 300 ohm, 0.6 ns with 2 pf
+XC2L c2l vss sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15 $ 1.0 pf
+XC2M c2m vss sky130_fd_pr__cap_mim_m3_1 w=31.41 l=31.41 $ 2.0 pf
+XM2LN plus f0 c2l vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ the c1 bank's switch, plus swings 0.6 to 1.2 v
+XM2LP plus f0_b c2l vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ carries the top of the swing
+XM2MN plus f1 c2m vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ zero at 1/(ron c) near 60 mhz with 2 pf
+XM2MP plus f1_b c2m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ carries the top of the swing
 
 Cw_n1 n1 vss 20f $ wire load estimate
-Cw_plus plus vss 15f $ wire load estimate
+Cw_plus plus vss 25f $ wire load estimate, with the c2 switches
 Cw_out out vss 20f $ wire load estimate
 .ends pelreadout_skfilter

@@ -125,7 +125,8 @@ Second review
      - serious
      - The agreement run carries a known pre-trim offset of 2 to 3 mV at every corner,
        and the model is given the same offset.
-     - model bench (not built yet, listed as open)
+     - code_agreement row of the model bench, with seed 110 (+2.2 to +2.4 mV before trim
+       at every corner), and the DAC weight fault, which the model's yield row catches
 
 Review of the revised preamp
 ----------------------------
@@ -206,11 +207,13 @@ with small ngspice decks of its own. Figures in the first column are the reviewe
        2/gm is 70% of the input pair's degeneration, and the half-size feedback pair
        swings twice as far on its bias.
      - serious
-     - No fix in this step. A full-size feedback pair with a 1/4 divider gave -73 to
+     - Confirmed, and not fixed. A full-size feedback pair with a 1/4 divider gave -73 to
        -80 dBc in the reviewer's runs but 222 uV of output noise, over the budget.
-       The frame row holds the large-signal error at tt, and the stretch THD row is
-       measured by the model.
-     - frame row (tt), step_gain row, distortion bench (not built yet, listed as open)
+       The frame row holds the large-signal error at tt. The distortion bench gives -48 to
+       -53 dBc at the five corners, nearly all third harmonic from the preamp, and the
+       stretch row of -66 dBc stays unmet and listed.
+     - frame row (tt), step_gain row, distortion bench (model at every corner) and
+       make thd-check (transistor transient at tt)
    * - P2
      - Small-signal gain spreads from -1.19% at ff, high resistors, 85 C, vcm 0.2 V to
        +0.55% at ss, low resistors, -20 C, because the input pair has 0.29 V of drain
