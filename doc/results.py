@@ -13,6 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted"}
 
+# rows whose figure is not a transistor simulation's, by row and then by the bench that prints it
+ROW_SOURCES = {"code_agreement": "model against a transistor calibration on the {netlists}"}
+SOURCES = {
+    "model": "model, fitted to block runs on the {netlists}",
+    "distortion": "model, fitted to DC sweeps on the {netlists}",
+    "logic": "RTL in Verilator and Icarus",
+    "flow": "OpenROAD flow on sky130_fd_sc_hd",
+}
+
 
 def limits(configuration):
     rows = {}
@@ -65,9 +74,11 @@ def rows(folder, configuration):
         if spec.get("statistic"):
             limit += f" ({spec['statistic']} of {spec.get('samples')})"
         figures = [f"{row[corner]:.4g}" if corner in row else "" for corner in CORNERS]
-        source = ", ".join(sorted(row["netlists"]))
-        if source == "schematic" and drawn:
-            source += ", " + " and ".join(cell.removeprefix("pelreadout_") for cell in drawn) + " extracted"
+        netlists = ", ".join(sorted(row["netlists"]))
+        if netlists == "schematic" and drawn:
+            netlists += ", " + " and ".join(cell.removeprefix("pelreadout_") for cell in drawn) + " extracted"
+        bench = spec.get("figure", "").split(".")[0]
+        source = ROW_SOURCES.get(name, SOURCES.get(bench, "{netlists}")).format(netlists=netlists)
         yield [name, limit, row["unit"], *figures, source]
 
 

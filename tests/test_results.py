@@ -29,3 +29,13 @@ def test_corner_names():
 def test_missing_values_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         results.read_values(tmp_path)
+
+
+def test_sources_name_the_model_the_logic_and_the_netlists():
+    folder = CASES / "sources"
+    configuration = (folder / "config.toml").relative_to(results.ROOT)
+    sources = {cells[0]: cells[-1] for cells in results.rows(folder, configuration)}
+    assert sources["calibration_yield"] == "model, fitted to block runs on the schematic, preamp extracted"
+    assert sources["code_agreement"] == "model against a transistor calibration on the schematic, preamp extracted"
+    assert sources["logic_bench"] == "RTL in Verilator and Icarus"
+    assert sources["gain"] == "schematic, preamp extracted"
