@@ -1,10 +1,10 @@
-"""Prints the analysis CPU time that ngspice gives for each whole-channel transient of a signoff run."""
+"""Prints the analysis CPU time that ngspice gives for each whole-channel transient of a signoff run, the model's included."""
 
 import re
 import sys
 from pathlib import Path
 
-TRANSIENTS = ("channel", "frame")
+TRANSIENTS = ("channel/*/run.log", "frame/*/run.log", "model/*/agreement.log")
 BUDGET_SECONDS = 180
 
 
@@ -14,7 +14,7 @@ def cpu_seconds(log):
 
 
 def main(folder):
-    logs = sorted(log for bench in TRANSIENTS for log in Path(folder).glob(f"**/{bench}/*/run.log"))
+    logs = sorted(log for pattern in TRANSIENTS for log in Path(folder).glob(f"**/{pattern}"))
     if not logs:
         print(f"cpu report: no channel or frame run logs under {folder}", file=sys.stderr)
         return 1
