@@ -61,8 +61,7 @@ thd-check: cosim layout
 clean:
 	rm -rf build
 
-# the yield histogram reads the model's runs from the last make signoff
-plots: channel
-	signoff sim signoff/pelreadout.toml ac --corner tt
-	signoff sim signoff/pelreadout.toml noise --corner tt
-	$(PYTHON) doc/plots.py
+# from the last whole run, which holds the model at every corner
+plots:
+	test -d build/signoff/pelreadout/spec || $(MAKE) signoff
+	$(PYTHON) doc/plots.py build/signoff/pelreadout/spec

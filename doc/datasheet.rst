@@ -8,6 +8,17 @@ the detector's differential signal at a common mode of 0.2 to 0.5 V, amplifies i
 power-up it tunes its filter against the 1 MHz clock, nulls its own offset, and asserts
 done.
 
+.. code-block:: text
+
+                 cal                                        ftrim[1:0]
+   inp --700R--[in switch]--+--[preamp x4]--[postamp x2..8]--[filter 1 MHz]--+--[driver x1]--> out (ADC, 2 pF)
+   inn ---------[in switch]-+     ^  (CFIA)     ^ gsel[3:0]                   |
+                                  |             |                  [offset latch vs vref]
+                         [trim DAC, 6 b]        |                             |
+                                  ^             |      [rc tuner]--[tune latch]
+                                  |             |                             |
+                                trim[5:0] ----[controller pelreadout_cal]<----+---- clk, rst_n, gain[1:0] -> done
+
 Signal chain
 ------------
 
@@ -26,7 +37,7 @@ folded first stage and an nfet_03v3_nvt input pair, so that a follower works fro
 4, 6 or 8 from transmission-gate taps on a string of 24 equal 500 ohm res_high_po units
 returned to vref. The filter is a unity-gain Sallen-Key section with R1 = R2 = 18 kohm and
 C2/C1 = 0.75, and both capacitors carry a 2-bit trim of 0.80, 0.97, 1.13 and 1.30 times
-nominal.
+nominal. Both banks are switched by transmission gates.
 
 Calibration
 -----------
@@ -91,39 +102,112 @@ Ports
      - 10 uA bias current, sunk by the channel
    * - clk
      - input
-     - 1 MHz clock
+     - 1 MHz clock, 0 to vdd
    * - rst_n
      - input
      - asynchronous reset, active low; calibration starts at its release
    * - gain[1:0]
      - input
-     - 0 to 3 select channel gains 8, 16, 24 and 32 once done is asserted
+     - 0 to 3 select channel gains 8, 16, 24 and 32 once done is asserted, sampled on clk
    * - out
      - output
      - 0.6 to 1.2 V, into the ADC's 2 pF sampling capacitor
    * - done
      - output
-     - asserted when calibration has finished
+     - asserted when calibration has finished, 0 to vdd from a flip-flop of the controller
 
 The controller is a logic block whose pins reach the analog core through sky130_fd_sc_hd
 buffers and inverters. The analog core, `pelreadout_core`, exposes them as cal, g8, g6,
 g4, g2, t5 to t0, f1, f0, trst, tchg, tclk and oclk, with the latch results on tune_fast
 and out_high.
 
+Test conditions
+---------------
+
+Unless a row says otherwise, every figure is taken with the sources and loads below. The
+benches feed each signal through a real source impedance, and the driver always works into
+the ADC's sampling switch and capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Condition
+   * - supply
+     - vdd of the corner, ramped from zero in 2 us where a bench starts the channel
+   * - detector
+     - 700 ohm on inp, 10 ohm on inn, common mode of the corner
+   * - vref
+     - 0.9 V through 10 ohm
+   * - ibias
+     - 10 uA into the channel
+   * - clk and rst_n
+     - 0 to vdd through 50 ohm, 2 ns edges, 1 MHz; rst_n released 10 us after the supply
+   * - load
+     - ADC sampling switch (nfet 4/0.15 and pfet 8/0.15) closed into 2 pF of MIM
+   * - gain
+     - 16 for offset, step and noise rows
+   * - filter code
+     - the code that the controller finds on the transistors at the same corner
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+     - Input common mode
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+     - 0.35 V
+   * - ss_hot
+     - slow
+     - 1.62 V
+     - 85 C
+     - high
+     - 0.2 V
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -20 C
+     - high
+     - 0.5 V
+   * - ff_hot
+     - fast
+     - 1.62 V
+     - 85 C
+     - high
+     - 0.2 V
+   * - ff_cold
+     - fast
+     - 1.98 V
+     - -20 C
+     - low
+     - 0.2 V
+
+The distortion row is taken at 1.62 V at every corner. Mismatch rows use the fixed seeds 1
+to 30, and offset_calibrated_mismatch the seeds 1 to 5.
+
 Performance
 -----------
 
-The figures below come from one run of ``.ci/run`` in a clean clone of commit 3026391 on
-2026-12-25, which ran ``signoff run signoff/pelreadout.toml``. The preamp and the trim DAC
-were simulated from their extracted layouts (capacitance only), every other block from its
-schematic with estimated wire loads. The corners are tt at 1.8 V and 27 C; ss_hot and ff_hot
-at 1.62 V and 85 C and ss_cold at 1.62 V and -20 C, all three with high resistors and
-capacitors; ff_cold at 1.98 V and -20 C with low ones. The input common mode is 0.35 V at tt,
-0.5 V at ss_cold and 0.2 V elsewhere. Rows with samples give the sigma of 30 fixed-seed
-mismatch samples at the corners shown, and offset_calibrated_mismatch the worst of five.
-Output noise is an estimate from .noise with the controls held, because ngspice has no
-periodic noise analysis. ``doc/results.py`` printed the table from that run. The verdict of
-the run is SIGNOFF OPEN, so nothing is signed off.
+The figures below come from one run of ``.ci/run`` in a clean clone of commit 343bf4e on
+2026-12-25, which ran ``signoff run`` on every configuration in ``signoff/``. The last column
+says where each figure comes from. The preamp and the trim DAC were simulated from their
+extracted layouts (capacitance only) and every other block from its schematic with estimated
+wire loads. The model rows come from the model fitted to block runs on those netlists, the
+logic rows from simulations of the RTL, and the flow rows from the routed controller. Rows
+with samples give the sigma of 30 fixed-seed mismatch samples, and
+offset_calibrated_mismatch the worst of five. Output noise is an estimate from .noise with
+the controls held, because ngspice has no periodic noise analysis. ``doc/results.py``
+printed the table from that run. The run ended in SIGNOFF PASS on all three configurations,
+so every row of the specification is met at every corner except the stretch row of THD,
+which gates nothing and stays listed as unmet.
 
 .. list-table::
    :header-rows: 1
@@ -140,101 +224,101 @@ the run is SIGNOFF OPEN, so nothing is signed off.
    * - noise_gain16
      - at most 230
      - uV
-     - 179.2
-     - 200.5
-     - 161.8
-     - 201.1
-     - 157.8
+     - 178.1
+     - 200.2
+     - 161.5
+     - 200.9
+     - 156.4
      - schematic, preamp and trimdac extracted
    * - bandwidth_gain8
      - 0.75 to 1.3
      - MHz
-     - 1.013
-     - 0.9351
-     - 0.9864
-     - 0.914
-     - 1.012
+     - 0.9953
+     - 0.9312
+     - 0.9822
+     - 0.9103
+     - 0.9861
      - schematic, preamp and trimdac extracted
    * - bandwidth_gain16
      - 0.75 to 1.3
      - MHz
-     - 1.012
-     - 0.9341
-     - 0.9857
-     - 0.9128
-     - 1.012
+     - 0.9947
+     - 0.9302
+     - 0.9814
+     - 0.9092
+     - 0.9859
      - schematic, preamp and trimdac extracted
    * - bandwidth_gain24
      - 0.75 to 1.3
      - MHz
-     - 1.011
-     - 0.9319
-     - 0.984
-     - 0.9107
-     - 1.011
+     - 0.9933
+     - 0.9281
+     - 0.9798
+     - 0.9071
+     - 0.9852
      - schematic, preamp and trimdac extracted
    * - bandwidth_gain32
      - 0.75 to 1.3
      - MHz
-     - 1.009
-     - 0.9288
-     - 0.9816
-     - 0.9076
-     - 1.01
+     - 0.9911
+     - 0.925
+     - 0.9774
+     - 0.9041
+     - 0.9841
      - schematic, preamp and trimdac extracted
    * - gain_error_gain8
      - -1.5 to 1.5
      - %
      - 0.1277
-     - 0.2071
-     - -0.1766
-     - -0.7739
-     - 0.3596
+     - 0.2112
+     - -0.1767
+     - -0.7432
+     - 0.3593
      - schematic, preamp and trimdac extracted
    * - gain_error_gain16
      - -1.5 to 1.5
      - %
-     - 0.1091
-     - 0.1833
-     - -0.1932
-     - -0.8008
-     - 0.3434
+     - 0.109
+     - 0.1875
+     - -0.1933
+     - -0.7701
+     - 0.3431
      - schematic, preamp and trimdac extracted
    * - gain_error_gain24
      - -1.5 to 1.5
      - %
-     - 0.09047
-     - 0.1596
-     - -0.2097
-     - -0.8276
-     - 0.3273
+     - 0.09045
+     - 0.1638
+     - -0.2098
+     - -0.797
+     - 0.327
      - schematic, preamp and trimdac extracted
    * - gain_error_gain32
      - -1.5 to 1.5
      - %
-     - 0.0719
-     - 0.136
-     - -0.2262
-     - -0.8544
-     - 0.3111
+     - 0.07188
+     - 0.1401
+     - -0.2263
+     - -0.8237
+     - 0.3108
      - schematic, preamp and trimdac extracted
    * - offset_calibrated
      - -0.6 to 0.6
      - mV
-     - -0.009107
-     - -0.01481
+     - -0.009104
+     - -0.01479
      - -0.101
-     - -0.08359
+     - -0.08333
      - 0.005103
      - schematic, preamp and trimdac extracted
    * - offset_calibrated_mismatch
      - -0.6 to 0.6
      - mV
-     - 0.1756
-     - 
-     - 
-     - 
-     - 
+     - 0.1818
+     -
+     -
+     -
+     -
      - schematic, preamp and trimdac extracted
    * - done_clocks
      - at most 40
@@ -248,30 +332,57 @@ the run is SIGNOFF OPEN, so nothing is signed off.
    * - step_gain
      - -2 to 2
      - %
-     - 0.3398
-     - 0.3049
-     - 0.07135
-     - -0.7155
+     - 0.3674
+     - 0.381
+     - 0.0792
+     - -0.6206
      - 0.6828
      - schematic, preamp and trimdac extracted
    * - frame
      - at most 2
      - %
      - 1.687
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - schematic, preamp and trimdac extracted
    * - power
      - at most 4.5
      - mW
      - 4.076
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - schematic, preamp and trimdac extracted
+   * - calibration_yield
+     - at least 95
+     - %
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+     - model, fitted to block runs on the schematic, preamp and trimdac extracted
+   * - code_agreement
+     - -1 to 1
+     - codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - model against a transistor calibration on the schematic, preamp and trimdac extracted
+   * - thd_gain8
+     - at most -66
+     - dBc
+     - -50.56
+     - -52.94
+     - -50.12
+     - -53.12
+     - -48.14
+     - model, fitted to DC sweeps on the schematic, preamp and trimdac extracted
    * - phase_margin_preamp
      - at least 55
      - deg
@@ -293,38 +404,110 @@ the run is SIGNOFF OPEN, so nothing is signed off.
    * - phase_margin_filter
      - at least 55
      - deg
-     - 82.75
-     - 89.77
-     - 75.8
-     - 91.7
-     - 75.23
+     - 82.77
+     - 89.95
+     - 76.39
+     - 91.76
+     - 75.2
      - schematic, preamp and trimdac extracted
    * - phase_margin_driver
      - at least 55
      - deg
      - 87.81
      - 94.47
-     - 75.94
+     - 75.96
      - 96.05
      - 67.89
      - schematic, preamp and trimdac extracted
+   * - logic_bench
+     - at most 0
+     - failures
+     - 0
+     -
+     -
+     -
+     -
+     - RTL in Verilator and Icarus
+   * - logic_reset
+     - at most 0
+     - outputs
+     - 0
+     -
+     -
+     -
+     -
+     - RTL in Verilator and Icarus
+   * - route_violations
+     - at most 0
+     - violations
+     - 0
+     -
+     -
+     -
+     -
+     - OpenROAD flow on sky130_fd_sc_hd
+   * - setup_slack_slow
+     - at least 0
+     - ns
+     - 497.4
+     -
+     -
+     -
+     -
+     - OpenROAD flow on sky130_fd_sc_hd
+   * - hold_slack_slow
+     - at least 0
+     - ns
+     - 0.5523
+     -
+     -
+     -
+     -
+     - OpenROAD flow on sky130_fd_sc_hd
+   * - setup_slack_fast
+     - at least 0
+     - ns
+     - 499.2
+     -
+     -
+     -
+     -
+     - OpenROAD flow on sky130_fd_sc_hd
+   * - hold_slack_fast
+     - at least 0
+     - ns
+     - 0.2948
+     -
+     -
+     -
+     -
+     - OpenROAD flow on sky130_fd_sc_hd
+   * - timing_derate
+     - at least 5
+     - %
+     - 5
+     -
+     -
+     -
+     -
+     - OpenROAD flow on sky130_fd_sc_hd
    * - noise_preamp
      - at most 170
      - uV
-     - 
-     - 163.1
-     - 
-     - 164.2
-     - 
+     -
+     - 162.8
+     -
+     - 164
+     -
      - schematic, preamp and trimdac extracted
    * - noise_chain
      - at most 105
      - uV
-     - 
-     - 98.55
-     - 
-     - 98.73
-     - 
+     -
+     - 98.43
+     -
+     - 98.64
+     -
      - schematic, preamp and trimdac extracted
    * - follower_range
      - at most 5
@@ -347,66 +530,90 @@ the run is SIGNOFF OPEN, so nothing is signed off.
    * - pretrim_sigma
      - at most 1.125 (sigma of 30)
      - mV
-     - 0.8561
-     - 0.8959
-     - 0.8637
-     - 0.9103
-     - 0.8117
+     - 0.8668
+     - 0.9063
+     - 0.8731
+     - 0.9195
+     - 0.8221
      - schematic, preamp and trimdac extracted
    * - preamp_offset_sigma
      - at most 1.06 (sigma of 30)
      - mV
      - 0.9533
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - schematic, preamp and trimdac extracted
    * - preamp_gain_sigma
      - at most 0.5 (sigma of 30)
      - %
      - 0.1425
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - schematic, preamp and trimdac extracted
    * - driver_offset_sigma
      - at most 2 (sigma of 30)
      - mV
      - 1.363
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - schematic, preamp and trimdac extracted
    * - latch_offset_sigma
      - at most 4 (sigma of 30)
      - mV
      - 2.514
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - schematic, preamp and trimdac extracted
 
-Every transistor row is met at every corner. The planted fault
-``tests/faults/ladder_tap.patch`` was caught by the gain-error row at gain 24. The model,
-logic and flow rows (calibration yield, code agreement, the controller's bench and reset
-test, routing and timing) and the distortion row are not built yet, and each stands in
-``signoff/pending`` with its reason. The crossings of the specification's ranges that the
-corners leave out (slow transistors with fast passives when cold, and the other end of the
-common-mode range at each corner) were run once outside CI, and every row held there (design
-notes, section "Crossings").
+The planted faults were each caught in the same run. A postamp tap on the wrong ladder node
+(``tests/faults/ladder_tap.patch``) moved gain_error_gain24 to -19.7 to -20.6%. Bit 4 of
+the trim DAC drawn and netlisted with half its units (``tests/faults/dac_weight.patch``)
+took the model's yield to 75.1 to 81.3%. Bit 2 of the search kept on the wrong latch
+polarity (``tests/faults/sar_polarity.patch``) failed all 365 cases of the logic bench, and
+a missing unit in the DAC's MSB array failed LVS in the DAC's own configuration. The
+crossings of the specification's ranges that the corners leave out were run once outside CI
+on the design before the filter's last change, and every row held there (design notes,
+section "Crossings").
 
 Noise
 -----
 
-At ff_hot, the worst corner, the preamp gives 164 uV of the 201 uV at the output in the run
-above, the 700 ohm source 60 uV (make noise-table on the schematic), and every block after the preamp, with the switches, bias and DAC, 99 uV. Inside
-the preamp the sinks on the summing nodes and their resistors are the largest terms, then the
-dividers, the input pair and R1. The design notes give the whole table at tt, ss_hot and
-ff_hot (section "Noise breakdown"), and ``make noise-table CORNER=ff_hot`` prints it.
+Output noise at gain 16 from 1 kHz to 10 MHz, in uV rms, from ``make noise-table`` on the
+schematic at three corners (run on the commit of the performance table). The noise rows of
+the performance table run on the extracted preamp and agree with these totals within
+0.1 uV. The preamp is the largest term, and inside it the sinks on the summing nodes and
+their resistors come first, then the dividers, the input pair and R1. The design notes give
+the preamp's devices by role (section "Noise breakdown").
+
+==============================  ======  ======  ======
+Block                           tt      ss_hot  ff_hot
+==============================  ======  ======  ======
+preamp                          145.6   162.8   164.1
+700 ohm source                  58.4    61.6    60.3
+postamp                         51.2    58.4    58.9
+filter amplifier                37.2    44.5    44.8
+filter resistors and switches   32.8    37.4    37.4
+driver                          30.4    36.8    37.2
+ladder                          27.7    33.1    31.4
+input switch                    13.3    16.7    14.2
+trim DAC                        7.0     7.4     8.5
+10 ohm inn source               7.0     7.4     7.2
+bias                            6.6     10.8    14.3
+total                           178.1   200.1   200.9
+==============================  ======  ======  ======
+
+.. image:: noise_tt.png
+
+The output noise density at gain 16, from the noise bench at tt with the drawn blocks
+extracted.
 
 .. image:: response_tt.png
 
@@ -416,8 +623,345 @@ extracted and the filter code that the controller found.
 .. image:: calibration_tt.png
 
 Power-up, calibration and the steps to both ends of the output range at gain 16, from the
-channel bench at tt with the drawn blocks extracted. ``make plots`` remakes both plots.
+channel bench at tt with the drawn blocks extracted. ``make plots`` remakes these three
+plots and the yield histogram below, which it reads from the last ``make signoff``.
 
+
+Calibration model
+-----------------
+
+The calibration of a whole channel takes a transistor transient of several minutes, so the
+yield over many mismatch draws comes from a model in ``model/calibration.py``. The model
+bench fits it at each corner from block runs on the same netlists as the other benches (the
+preamp and DAC extracted), runs the controller's search on 1000 draws, and checks its final
+code against one transistor calibration.
+
+Offsets are in mV at the channel's input. The level that the offset latch sees during the
+search, and the offset left at gain 16 once the channel is released, are
+
+.. code-block:: text
+
+   D(c)  = sum over b of s_b (c_b - m_b)                    DAC shift from the mid code m = 100000
+   x(c)  = V_pre + V_post / A_pre + V_filt / G_32 - h - D(c)
+   high  = x(c) > V_latch / G_32
+   r     = V_pre + V_post / A_pre + (V_filt + V_drv) / G_16 - D(c)
+
+where c_b is bit b of the trim code, s_b its step (positive where a higher code lowers the
+output), h the half-unit shift while cal is asserted, A_pre the preamp's gain, and G_32 and
+G_16 the chain's gains to the filter output at gain 32 and to the output at gain 16. The
+preamp's gain is its transconductance ratio (input pair over feedback pair, each with its
+degeneration) over the feedback divider's 1/2. The search is the controller's: the code
+starts at 100000, and from bit 5 down the trial bit is kept when the latch reads high and
+cleared when it reads low, and the next bit is set. A draw is within the limit when
+|r| <= 0.6 mV, and the yield is the share of such draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - A_pre
+     - offset_preamp deck, +/-20 mV, no mismatch
+   * - G_32, G_16
+     - the whole chain with its controls held, +/-4 mV at gain 32 and +/-8 mV at gain 16
+   * - s_0 to s_5, h
+     - dac_step deck, single-bit codes and the mid code with cal released, no mismatch
+   * - V_pre
+     - offset_preamp deck, seeds 1 to 30, mean and sigma
+   * - V_post, V_filt, V_drv
+     - offset_driver deck, seeds 1 to 30, one mean and sigma for all three
+   * - V_latch
+     - offset_latch deck, seeds 1 to 30, mean and sigma
+
+Each draw takes V_pre, V_post, V_filt, V_drv and V_latch from normal distributions with the
+fitted means and sigmas, with a fixed seed for the draws. The DAC's steps are the nominal
+ones, so its unit mismatch enters only through the preamp's offset at the mid code.
+
+The agreement run calibrates the whole channel with the controller at mismatch seed 110,
+whose offset before trim is +2.2 to +2.4 mV at every corner (how it was found is in the
+design notes). A DC run of the pretrim deck at the same seed gives the model that offset,
+and the model's code is compared with the transistors'. The latch's own offset at that seed
+is not known to the model, which takes the mean, so a difference of one code is expected
+where the level lies near a decision.
+
+The fitted values and figures below were printed by ``doc/results.py`` from the model bench
+of the run in the performance table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - yield_pct
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+   * - residual_mean_mv
+     - -0.01292
+     - -0.04353
+     - -0.0154
+     - -0.07275
+     - 0.000896
+   * - residual_sigma_mv
+     - 0.1309
+     - 0.1324
+     - 0.1358
+     - 0.1365
+     - 0.1284
+   * - residual_worst_mv
+     - -0.4838
+     - -0.4416
+     - 0.4905
+     - -0.4983
+     - -0.4507
+   * - lsb_mv
+     - 0.1561
+     - 0.1495
+     - 0.1522
+     - 0.1868
+     - 0.1493
+   * - half_step_mv
+     - -0.07558
+     - -0.07272
+     - -0.0745
+     - -0.08971
+     - -0.07211
+   * - preamp_gain
+     - 4.023
+     - 4.024
+     - 4.011
+     - 3.985
+     - 4.037
+   * - transconductance_ratio
+     - 2.012
+     - 2.012
+     - 2.006
+     - 1.993
+     - 2.018
+   * - chain_gain32
+     - 32.03
+     - 32.05
+     - 31.93
+     - 31.74
+     - 32.11
+   * - chain_gain16
+     - 16.02
+     - 16.03
+     - 15.98
+     - 15.88
+     - 16.07
+   * - preamp_sigma_mv
+     - 0.9478
+     - 1.005
+     - 0.9599
+     - 1.036
+     - 0.8877
+   * - opamp_sigma_mv
+     - 1.363
+     - 1.438
+     - 1.42
+     - 1.422
+     - 1.315
+   * - latch_sigma_mv
+     - 2.514
+     - 2.542
+     - 2.518
+     - 2.549
+     - 2.544
+   * - step0_mv
+     - 0.1561
+     - 0.1495
+     - 0.1523
+     - 0.1869
+     - 0.1494
+   * - step1_mv
+     - 0.3123
+     - 0.299
+     - 0.3045
+     - 0.3737
+     - 0.2988
+   * - step2_mv
+     - 0.6245
+     - 0.5981
+     - 0.609
+     - 0.7474
+     - 0.5975
+   * - step3_mv
+     - 1.249
+     - 1.196
+     - 1.218
+     - 1.495
+     - 1.195
+   * - step4_mv
+     - 2.497
+     - 2.392
+     - 2.435
+     - 2.989
+     - 2.389
+   * - step5_mv
+     - 4.993
+     - 4.782
+     - 4.868
+     - 5.976
+     - 4.777
+   * - pretrim_mv
+     - 2.349
+     - 2.348
+     - 2.396
+     - 2.288
+     - 2.215
+   * - pretrim_tran_mv
+     - 2.349
+     - 2.348
+     - 2.396
+     - 2.288
+     - 2.215
+   * - model_code
+     - 46
+     - 47
+     - 47
+     - 44
+     - 46
+   * - transistor_code
+     - 46
+     - 47
+     - 47
+     - 44
+     - 46
+   * - code_error
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+.. image:: yield_histogram.png
+
+The residual at gain 16 after calibration for the 1000 draws at each corner, from the same
+run.
+
+Distortion
+----------
+
+The distortion row is a model too (``model/distortion.py``). The distortion bench sweeps
+the whole chain at gain 8 in DC from -40 to +40 mV of input in 2 mV steps, at 1.62 V, with
+the filter code found by the controller, and fits a polynomial of fifth order to the
+output. The harmonics of a 100 kHz sine that gives 0.6 Vpp at the output are taken from the
+polynomial and weighted by the chain's response at each harmonic from an .ac run. The same
+sweep fitted at the preamp, postamp and filter outputs shows that the third harmonic comes
+from the preamp. The figures below were printed by ``doc/results.py`` from the run in the
+performance table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - thd_dbc
+     - -50.56
+     - -52.94
+     - -50.12
+     - -53.12
+     - -48.14
+   * - hd2_dbc
+     - -80.52
+     - -74.78
+     - -75.8
+     - -60.16
+     - -76.98
+   * - hd3_dbc
+     - -50.57
+     - -52.97
+     - -50.13
+     - -54.07
+     - -48.15
+   * - hd5_dbc
+     - -87.46
+     - -92.15
+     - -85.81
+     - -94.78
+     - -82.71
+   * - input_mvpp
+     - 74.48
+     - 74.61
+     - 74.68
+     - 75.41
+     - 74.06
+   * - gain
+     - 8.01
+     - 8.016
+     - 7.985
+     - 7.939
+     - 8.034
+   * - fit_residual_mv
+     - 0.0002519
+     - 0.0001223
+     - 0.0003484
+     - 0.0003521
+     - 0.0006081
+   * - fit_residual_max_mv
+     - 0.0005301
+     - 0.0003716
+     - 0.0007788
+     - 0.001069
+     - 0.001274
+   * - thd_static_preamp_dbc
+     - -50.31
+     - -52.62
+     - -49.87
+     - -52.54
+     - -47.89
+
+The THD row asks for -66 dBc and is not met at any corner. It is a stretch row, so it gates
+nothing, and it stays listed as unmet. The preamp's feedback pair carries half the input
+pair's current and swings twice as far on it, so its third harmonic does not cancel the
+input pair's (design review, P1). A full-size feedback pair with a 1/4 divider cancels it
+but costs more noise than the noise row allows.
+
+``make thd-check`` checks the model against a transistor transient at tt and 1.62 V: 100
+periods of a 75 mVpp sine at 100 kHz, with an FFT of the last four, on the extracted preamp
+and DAC. Run once while designing, on the cells as they stand in the commit above, it gave
+-50.34 dBc of THD at 0.604 Vpp (third harmonic -50.37 dBc, second -72.97 dBc), 0.22 dB above
+the model's -50.56 dBc at tt in the run above. Its second harmonic rose from -77.9 to
+-73.0 dBc when the C2 trim switches moved to the plus node (design notes, section
+"Filter"), so those switches, which a DC model cannot see, give most of it.
+
+Controller
+----------
+
+``rtl/pelreadout_cal.sv`` is the controller. It runs in every whole-channel bench through
+d_cosim and Verilator, and it has benches of its own.
+
+The logic bench (``benches/logic.py``, with ``logic_bench.sv``) builds the controller in
+Verilator around a model of the channel. The offset latch answers from the trim code against
+an offset, sampled on offset_clk, and the tune latch from an exponential replica charged only
+while tune_chg is high, sampled on tune_clk. Its 365 cases cover offsets from -34 to +34 LSB
+in quarter steps, with exact ties, offsets far beyond the span at both ends, RC products of
+0.74 to 1.32 of nominal with the points on both sides of each decision, every gain before
+and after done, and reset asserted at every clock from 1 to 34 with the clock high and low.
+Every case checks the final codes, the tuned bandwidth, the clocks of each step, cal and
+done against the calibration sequence on every clock. The reset test compiles the same
+controller in Icarus Verilog with every input and all state unknown, asserts rst_n, and
+counts the output bits that are still unknown. Outputs that depend by design on gain,
+tune_fast or out_high are not counted while those inputs are left unknown after the
+release.
+
+The flow bench (``flow/flow.py``) takes the controller through the stock OpenROAD flow on
+sky130_fd_sc_hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners and then times each corner alone in OpenSTA from the routed design and its
+parasitics, with a 5% derate on cell and net delays. The constraints
+(``flow/pelreadout_cal.sdc``) give half the clock period to the inputs and outputs. The routed block is 6158 um2 with 403
+instances, tap and fill cells included, and its results are rows of the performance table.
 Layout
 ------
 
@@ -445,3 +989,28 @@ the reference device above it.
 .. image:: pelreadout_trimdac_layout.png
 
 ``doc/layout.py`` draws both pictures from the built GDS.
+
+Limitations
+-----------
+
+- THD at gain 8 and full scale is -48 to -53 dBc against the stretch row's -66 dBc, set by
+  the preamp (section "Distortion").
+- The model's offsets are normal distributions fitted to 30 seeds a block. Over 300 seeds
+  at tt the chain's offset before trim had a sigma 15% above that of the first 30 (design
+  notes, section "Calibration model").
+- The model takes the DAC's steps without mismatch and the latch at its mean offset in the
+  agreement run.
+- Noise is an estimate from .noise with the controls held, because ngspice has no periodic
+  noise analysis and its devices are silent in transient.
+- Only the preamp and the trim DAC are drawn. Every other block is simulated from its
+  schematic with estimated wire loads, and extraction is capacitance only.
+- The extracted preamp holds every finger as a device, so each whole-channel transient takes
+  more than the 3 minutes of CPU that the CI budget assumed. In the run above each channel
+  transient took 234 to 289 s, the frame 571 s and the model's calibration transient 147 to
+  222 s, and the whole CI run took 57 minutes against the 30 it aims at, half of it in the
+  model bench's rerun under the DAC fault.
+- The controller's flow times both Liberty corners with one parasitic extraction, and its
+  input and output delays are read from the core and the benches, not from a system
+  budget.
+- The agreement seed holds for the netlists it was found on. A change to a cell or a layout
+  calls for a new scan.

@@ -1,4 +1,4 @@
-"""Draws the datasheet's plots from the runs that `make plots` and `make signoff` leave in build/."""
+"""Draws the datasheet's plots from the folder of a whole signoff run, by default the last `make signoff`."""
 
 import sys
 from pathlib import Path
@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff"
+RUN = ROOT / "build" / "signoff" / "pelreadout" / "spec"
 GAINS = (8, 16, 24, 32)
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 
@@ -56,7 +56,7 @@ def noise(folder):
     axis.set_xlim(1e3, 1e7)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
-    axis.set_title("Output noise density, gain 16, tt, .noise estimate, drawn blocks extracted")
+    axis.set_title("Output noise density, gain 16, tt (.noise estimate)")
     axis.grid(True, which="both", alpha=0.3)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "noise_tt.png")
@@ -78,21 +78,19 @@ def yield_histogram(folders):
     fig.savefig(ROOT / "doc" / "yield_histogram.png")
 
 
-def main():
-    ac = RUNS / "pelreadout.sim.ac" / "spec" / "ac" / "tt"
-    channel = RUNS / "pelreadout.sim.channel" / "spec" / "channel" / "tt"
-    noise_run = RUNS / "pelreadout.sim.noise" / "spec" / "noise" / "tt"
-    models = {corner: RUNS / "pelreadout" / "spec" / "model" / corner for corner in CORNERS}
-    for folder in (ac, channel, noise_run, *models.values()):
+def main(run):
+    folders = {name: run / name / "tt" for name in ("ac", "channel", "noise")}
+    models = {corner: run / "model" / corner for corner in CORNERS}
+    for folder in (*folders.values(), *models.values()):
         if not folder.is_dir():
-            print(f"plots: no run in {folder}; run make signoff and make plots", file=sys.stderr)
+            print(f"plots: no run in {folder}; run make signoff first", file=sys.stderr)
             return 1
-    response(ac)
-    calibration(channel)
-    noise(noise_run)
+    response(folders["ac"])
+    calibration(folders["channel"])
+    noise(folders["noise"])
     yield_histogram(models)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(Path(sys.argv[1]) if len(sys.argv) > 1 else RUN))

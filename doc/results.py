@@ -1,6 +1,7 @@
 """Prints the results table of a signoff run, one column a corner, for the README and the datasheet.
 
-The results tables in README.md and doc/datasheet.rst were printed by this script from the run
+The results tables in README.md and doc/datasheet.rst, and the datasheet's tables of the
+model's fitted values and of the distortion bench, were printed by this script from the run
 that they name, and pasted in.
 """
 
@@ -97,7 +98,43 @@ def restructured(folder, configuration):
     return "\n".join(lines)
 
 
+def bench_figures(folder, bench, names):
+    """Figures that a command bench printed at each corner, from its command.log."""
+    table = {}
+    for corner in CORNERS:
+        # a row with settings of its own, such as vdd, runs in a folder named after them too
+        runs = [Path(folder) / bench / corner] + sorted((Path(folder) / bench).glob(f"{corner}_vdd_*"))
+        runs = [run for run in runs if run.is_dir()]
+        if len(runs) != 1:
+            raise FileNotFoundError(f"{len(runs)} runs of {bench} at {corner} under {folder}")
+        log = runs[0] / "command.log"
+        found = {}
+        for line in log.read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            if name.strip() in names:
+                found[name.strip()] = float(value)
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise ValueError(f"{log} lacks {', '.join(missing)}")
+        table[corner] = found
+    return table
+
+
+def bench_table(folder, bench, names):
+    table = bench_figures(folder, bench, names)
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for name in names:
+        lines.append(f"   * - {name}")
+        lines += [f"     - {table[corner][name]:.4g}" for corner in CORNERS]
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("markdown", "rst"):
-        sys.exit("usage: results.py markdown|rst build/signoff/NAME/spec signoff/NAME.toml")
-    print((markdown if sys.argv[1] == "markdown" else restructured)(*sys.argv[2:]))
+    if len(sys.argv) >= 4 and sys.argv[1] == "bench":
+        print(bench_table(sys.argv[2], sys.argv[3], sys.argv[4:]))
+    elif len(sys.argv) == 4 and sys.argv[1] in ("markdown", "rst"):
+        print((markdown if sys.argv[1] == "markdown" else restructured)(*sys.argv[2:]))
+    else:
+        sys.exit("usage: results.py markdown|rst build/signoff/NAME/spec signoff/NAME.toml\n"
+                 "       results.py bench build/signoff/NAME/spec BENCH FIGURE...")

@@ -39,3 +39,24 @@ def test_sources_name_the_model_the_logic_and_the_netlists():
     assert sources["code_agreement"] == "model against a transistor calibration on the schematic, preamp extracted"
     assert sources["logic_bench"] == "RTL in Verilator and Icarus"
     assert sources["gain"] == "schematic, preamp extracted"
+
+
+def test_bench_figures_read_each_corner():
+    table = results.bench_figures(CASES / "bench", "model", ["yield_pct", "code_error"])
+    assert table["tt"] == {"yield_pct": 99.5, "code_error": -1.0}
+    assert table["ff_hot"] == {"yield_pct": 97.25, "code_error": 1.0}
+
+
+def test_bench_figures_fail_on_a_missing_figure():
+    with pytest.raises(ValueError):
+        results.bench_figures(CASES / "bench_short", "model", ["yield_pct", "code_error"])
+
+
+def test_bench_figures_fail_on_a_missing_corner(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results.bench_figures(tmp_path, "model", ["yield_pct"])
+
+
+def test_bench_figures_find_runs_named_after_their_supply():
+    table = results.bench_figures(CASES / "bench", "distortion", ["thd_dbc"])
+    assert table["ss_cold"] == {"thd_dbc": -50.5}
