@@ -19,7 +19,7 @@ MISMATCH_SEEDS = range(1, 31)
 DRAWS = 1000
 DRAW_SEED = 1
 
-# seed 0 would be taken as no seed, see the design notes for how this one was found
+# 2 to 3 mV before trim at every corner, from a scan of the pretrim deck (design notes)
 AGREEMENT_SEED = 110
 
 RELEASE_US = 12.2
