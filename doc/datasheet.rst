@@ -841,6 +841,11 @@ of the run in the performance table.
      - 0
      - 0
 
+No draw fell outside 0.6 mV at any corner, and the worst came to 0.50 mV at ff_hot. The
+residual's sigma of 0.128 to 0.137 mV agrees with the residual budget of the design notes
+(0.135 mV in root sum of squares). The model's code agreed with the transistors' exactly at
+every corner.
+
 .. image:: yield_histogram.png
 
 The residual at gain 16 after calibration for the 1000 draws at each corner, from the same
