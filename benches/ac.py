@@ -9,14 +9,11 @@ def ac_deck(env, ftrim):
     runs = []
     for gain in core_decks.GAIN_TAPS:
         levels = core_decks.held_controls(gain, ftrim)
-        alters = "".join(f"alter V{pin} dc={env['vdd'] if level else 0}\n" for pin, level in levels.items())
-        runs.append(f"{alters}ac dec 40 1k 100Meg\n"
+        runs.append(f"{core_decks.alter_controls(levels, env['vdd'])}ac dec 40 1k 100Meg\n"
                     f"wrdata ac_gain{gain}.txt vm(xcore.filt_out) vm(out)\n")
-    return (core_decks.preamble(env, "pelreadout gain and bandwidth")
-            + core_decks.BENCH_SOURCES
-            + "Vdet inp_src 0 dc {vcm} ac 1\nRdet inp_src inp 700\n"
-            + core_decks.control_sources(core_decks.held_controls(16, ftrim))
-            + core_decks.CORE + "\n" + core_decks.ADC_LOAD
+    return (core_decks.held_deck(env, "pelreadout gain and bandwidth",
+                                 "Vdet inp_src 0 dc {vcm} ac 1\nRdet inp_src inp 700\n",
+                                 core_decks.held_controls(16, ftrim))
             + ".control\nset num_threads=1\nset wr_vecnames=false\n"
             + "".join(runs) + ".endc\n.end\n")
 

@@ -31,11 +31,30 @@ def preamble(env, title):
             f".include {ROOT / 'cells' / 'pelreadout_core.spice'}\n")
 
 
-def tuned_code(env):
-    """Runs reset release and the two tuning bits with the controller, and returns ftrim."""
+def controller_library():
     library = ROOT / "build" / "cosim" / "pelreadout_cosim.so"
     if not library.is_file():
         raise BenchError(f"no controller library {library}: run make cosim")
+    return library
+
+
+def controller(gain1, gain0):
+    """The controller through d_cosim between bridges, from the bench's clk, rst_n and gain nodes."""
+    digital = " ".join(f"d_{pin}" for pin in CONTROL_PINS)
+    return f"""\
+abridge_in [clk rst_n {gain1} {gain0} tune_fast out_high] [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high] to_logic
+.model to_logic adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=10p fall_delay=10p
+acontrol [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high]
++ [{digital} d_done] controller
+.model controller d_cosim simulation="{controller_library()}" delay=10p
+abridge_out [{digital} d_done]
++ [{' '.join(CONTROL_PINS)} done] to_analog
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p
+"""
+
+
+def tuned_code(env):
+    """Runs reset release and the two tuning bits with the controller, and returns ftrim."""
     deck = preamble(env, "pelreadout filter tuning with the controller") + BENCH_SOURCES + f"""\
 Rdet inn_src inp 700
 Vclk clk_src 0 PULSE(0 {{vdd}} 1u 2n 2n 498n 1u)
@@ -43,15 +62,7 @@ Rclk clk_src clk 50
 Vrst rst_src 0 PWL(0 0 1.5u 0 1.502u {{vdd}})
 Rrst rst_src rst_n 50
 Vgain gain 0 0
-abridge_in [clk rst_n gain gain tune_fast out_high] [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high] to_logic
-.model to_logic adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=10p fall_delay=10p
-acontrol [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high]
-+ [d_cal d_g8 d_g6 d_g4 d_g2 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f1 d_f0 d_trst d_tchg d_tclk d_oclk d_done] controller
-.model controller d_cosim simulation="{library}" delay=10p
-abridge_out [d_cal d_g8 d_g6 d_g4 d_g2 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f1 d_f0 d_trst d_tchg d_tclk d_oclk d_done]
-+ [{' '.join(CONTROL_PINS)} done] to_analog
-.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p
-{CORE}
+{controller("gain", "gain")}{CORE}
 {ADC_LOAD}
 .option method=gear
 .control
@@ -85,3 +96,13 @@ def held_controls(gain, ftrim, trim=0b100000):
 
 def control_sources(levels):
     return "".join(f"V{pin} {pin} 0 {{{'vdd' if level else '0'}}}\n" for pin, level in levels.items())
+
+
+def alter_controls(levels, vdd):
+    return "".join(f"alter V{pin} dc={vdd if level else 0}\n" for pin, level in levels.items())
+
+
+def held_deck(env, title, detector, levels):
+    """The core with its controls held, the bench's sources, the given detector and the ADC load, up to .control."""
+    return (preamble(env, title) + BENCH_SOURCES + detector
+            + control_sources(levels) + CORE + "\n" + ADC_LOAD)

@@ -21,7 +21,9 @@ def main(folder):
     status = 0
     for log in logs:
         seconds = cpu_seconds(log)
-        run = f"{log.parent.parent.name} {log.parent.name}"
+        # a fault's reruns sit under faults/NAME, so they are named apart from the clean runs
+        fault = next((part for parent, part in zip(log.parts, log.parts[1:]) if parent == "faults"), None)
+        run = f"{log.parent.parent.name} {log.parent.name}" + (f" under fault {fault}" if fault else "")
         if seconds is None:
             print(f"cpu report: {run}: no CPU time in {log}", file=sys.stderr)
             status = 1

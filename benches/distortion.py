@@ -29,11 +29,9 @@ def sweep_points():
 
 def sweep_deck(env, ftrim):
     nodes = " ".join(f"v({node})" for node, _ in NODES.values())
-    return (core_decks.preamble(env, "pelreadout transfer and response at gain 8")
-            + core_decks.BENCH_SOURCES
-            + "Vdiff inp_src inn_src dc 0 ac 1\nRdet inp_src inp 700\n"
-            + core_decks.control_sources(core_decks.held_controls(GAIN, ftrim))
-            + core_decks.CORE + "\n" + core_decks.ADC_LOAD
+    return (core_decks.held_deck(env, "pelreadout transfer and response at gain 8",
+                                 "Vdiff inp_src inn_src dc 0 ac 1\nRdet inp_src inp 700\n",
+                                 core_decks.held_controls(GAIN, ftrim))
             + ".control\nset num_threads=1\nset wr_vecnames=false\n"
             + f"save v(inp) v(inn) {nodes}\n"
             + f"dc Vdiff {-SWEEP_PEAK} {SWEEP_PEAK} {SWEEP_STEP}\n"

@@ -6,8 +6,8 @@ import core_decks
 import distortion
 import spice
 
-# the bottom plate of an unselected C2 trim capacitor floats, swings below ground with the signal and
-# pumps itself up through its off switch, so the chain takes about 1 ms to reach its periodic state
+# an earlier filter whose unselected C2 plate floated took about 1 ms to settle, so the record is
+# long and keeps the plates' lowest level to show any drift left
 PERIODS = 100
 KEPT_PERIODS = 4
 SAMPLES_PER_PERIOD = 1024
@@ -16,11 +16,9 @@ MAX_STEP = 20e-9
 
 def tran_deck(env, ftrim, amplitude):
     period = 1 / distortion.FREQUENCY
-    return (core_decks.preamble(env, "pelreadout sine at gain 8")
-            + core_decks.BENCH_SOURCES
-            + f"Vdiff inp_src inn_src SIN(0 {amplitude} {distortion.FREQUENCY})\nRdet inp_src inp 700\n"
-            + core_decks.control_sources(core_decks.held_controls(distortion.GAIN, ftrim))
-            + core_decks.CORE + "\n" + core_decks.ADC_LOAD
+    return (core_decks.held_deck(env, "pelreadout sine at gain 8",
+                                 f"Vdiff inp_src inn_src SIN(0 {amplitude} {distortion.FREQUENCY})\nRdet inp_src inp 700\n",
+                                 core_decks.held_controls(distortion.GAIN, ftrim))
             + ".control\nset num_threads=1\nset wr_vecnames=false\n"
             + "save v(out) v(xcore.xfilter.c2l) v(xcore.xfilter.c2m)\n"
             + f"tran {MAX_STEP:g} {PERIODS * period:g} 0 {MAX_STEP:g}\n"

@@ -59,19 +59,14 @@ def run_bench(env, name, outputs, seed=None):
 
 def chain_gains(env):
     """Gain at 32 to the filter output and at 16 to the channel output, from DC points."""
-    controls32 = core_decks.held_controls(32, 0b10)
-    controls16 = core_decks.held_controls(16, 0b10)
-    alters = "".join(f"alter V{pin} dc={env['vdd'] if level else 0}\n" for pin, level in controls16.items())
-    deck = (core_decks.preamble(env, "pelreadout chain gain at 32 and 16")
-            + core_decks.BENCH_SOURCES
-            + "Vdiff inp_src inn_src 0\nRdet inp_src inp 700\n"
-            + core_decks.control_sources(controls32)
-            + core_decks.CORE + "\n" + core_decks.ADC_LOAD
+    deck = (core_decks.held_deck(env, "pelreadout chain gain at 32 and 16",
+                                 "Vdiff inp_src inn_src 0\nRdet inp_src inp 700\n",
+                                 core_decks.held_controls(32, 0b10))
             + ".control\nset num_threads=1\nsave v(xcore.filt_out) v(out)\n"
             + "dc Vdiff -4m 4m 8m\n"
             + "let chain_gain32 = (v(xcore.filt_out)[1] - v(xcore.filt_out)[0]) / 8m\n"
             + 'echo "chain_gain32 = $&chain_gain32"\n'
-            + alters
+            + core_decks.alter_controls(core_decks.held_controls(16, 0b10), env["vdd"])
             + "dc Vdiff -8m 8m 16m\n"
             + "let chain_gain16 = (v(out)[1] - v(out)[0]) / 16m\n"
             + 'echo "chain_gain16 = $&chain_gain16"\n'
@@ -108,20 +103,11 @@ def fit_corner(env):
 
 def agreement_deck(env, header):
     """The controller calibrating the whole channel, cut short after done."""
-    library = ROOT / "build" / "cosim" / "pelreadout_cosim.so"
-    if not library.is_file():
-        raise BenchError(f"no controller library {library}: run make cosim")
     release = RELEASE_US
     search_start = release + 12 * CLOCK_US
     end = release + 33.5 * CLOCK_US
-    pins = " ".join(core_decks.CONTROL_PINS)
-    digital = " ".join(f"d_{pin}" for pin in core_decks.CONTROL_PINS)
     bits = "\n".join(f"meas tran b{bit} find v(t{bit}) at={end - 0.3}u" for bit in range(6))
-    return f"""pelreadout calibration at a known pre-trim offset
-.include {header}
-.include {env['netlist']}
-.include {ROOT / 'cells' / 'pelreadout_core.spice'}
-
+    return core_decks.preamble(dict(env, header=header), "pelreadout calibration at a known pre-trim offset") + f"""
 Vsupply vsup 0 PWL(0 0 2u {{vdd}})
 Rsupply vsup vdd 0.1
 Ibias vdd ibias PWL(0 0 2u 10u)
@@ -139,13 +125,7 @@ Rrst rst_src rst_n 50
 Vgain1 gain1 0 0
 Vgain0 gain0 0 {{vdd}}
 
-abridge_in [clk rst_n gain1 gain0 tune_fast out_high] [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high] to_logic
-.model to_logic adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=10p fall_delay=10p
-acontrol [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high] [{digital} d_done] controller
-.model controller d_cosim simulation="{library}" delay=10p
-abridge_out [{digital} d_done] [{pins} done] to_analog
-.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p
-Vsense_vdd sense_vdd 0 {{vdd}}
+{core_decks.controller("gain1", "gain0")}Vsense_vdd sense_vdd 0 {{vdd}}
 
 * core first and the ADC after it, in the order of the pre-trim deck, so that a seed draws alike
 {core_decks.CORE}

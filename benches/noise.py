@@ -7,11 +7,9 @@ import spice
 
 
 def noise_deck(env, ftrim):
-    return (core_decks.preamble(env, "pelreadout output noise at gain 16")
-            + core_decks.BENCH_SOURCES
-            + "Vdet inp_src 0 dc {vcm} ac 1\nRdet inp_src inp 700\n"
-            + core_decks.control_sources(core_decks.held_controls(16, ftrim))
-            + core_decks.CORE + "\n" + core_decks.ADC_LOAD
+    return (core_decks.held_deck(env, "pelreadout output noise at gain 16",
+                                 "Vdet inp_src 0 dc {vcm} ac 1\nRdet inp_src inp 700\n",
+                                 core_decks.held_controls(16, ftrim))
             + ".control\nset num_threads=1\nset wr_vecnames=false\n"
             + "noise v(out) Vdet dec 40 1k 10Meg 1\n"
             + "setplot noise2\nprint all > noise_summary.txt\n"

@@ -4,7 +4,7 @@ Voltages are in mV referred to the channel's input unless a name says otherwise.
 positive where a higher code lowers the output.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -45,7 +45,6 @@ class Fit:
     opamp_offset_mv: Spread
     latch_offset_mv: Spread
     corner: str = ""
-    notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if len(self.bit_steps_mv) != BITS:

@@ -23,3 +23,14 @@ def test_missing_logs_fail(tmp_path):
 def test_log_without_cpu_time_fails(tmp_path):
     write_log(tmp_path, "channel", "ss_hot", "doAnalyses: TRAN:  Timestep too small\n")
     assert cpu_report.main(tmp_path) == 1
+
+
+def test_model_transient_and_fault_reruns_are_named(tmp_path, capsys):
+    for folder in (tmp_path, tmp_path / "faults" / "dac_weight" / "run"):
+        path = folder / "spec" / "model" / "tt" / "agreement.log"
+        path.parent.mkdir(parents=True)
+        path.write_text("Total analysis time (seconds) = 150.0\n")
+    assert cpu_report.main(tmp_path) == 0
+    output = capsys.readouterr().out
+    assert "model tt: 150.0 s of CPU\n" in output
+    assert "model tt under fault dac_weight: 150.0 s of CPU" in output
