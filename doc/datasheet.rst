@@ -196,7 +196,7 @@ to 30, and offset_calibrated_mismatch the seeds 1 to 5.
 Performance
 -----------
 
-The figures below come from one run of ``.ci/run`` in a clean clone of commit 343bf4e on
+The figures below come from one run of ``.ci/run`` in a clean clone of commit 0911e7d on
 2026-12-25, which ran ``signoff run`` on every configuration in ``signoff/``. The last column
 says where each figure comes from. The preamp and the trim DAC were simulated from their
 extracted layouts (capacitance only) and every other block from its schematic with estimated
@@ -587,11 +587,12 @@ Noise
 -----
 
 Output noise at gain 16 from 1 kHz to 10 MHz, in uV rms, from ``make noise-table`` on the
-schematic at three corners (run on the commit of the performance table). The noise rows of
-the performance table run on the extracted preamp and agree with these totals within
-0.1 uV. The preamp is the largest term, and inside it the sinks on the summing nodes and
-their resistors come first, then the dividers, the input pair and R1. The design notes give
-the preamp's devices by role (section "Noise breakdown").
+schematic at three corners (run with the cells of the commit of the performance table). The
+noise rows of the performance table run on the extracted preamp and agree with these totals
+within 0.1 uV. The preamp is the largest term, and inside it the sinks on the summing nodes
+and their resistors come first, then the dividers, the input pair and R1. The design notes
+give the preamp's devices by role (section "Noise breakdown").
+
 
 ==============================  ======  ======  ======
 Block                           tt      ss_hot  ff_hot
@@ -1011,9 +1012,9 @@ Limitations
   schematic with estimated wire loads, and extraction is capacitance only.
 - The extracted preamp holds every finger as a device, so each whole-channel transient takes
   more than the 3 minutes of CPU that the CI budget assumed. In the run above each channel
-  transient took 234 to 289 s, the frame 571 s and the model's calibration transient 147 to
-  222 s, and the whole CI run took 57 minutes against the 30 it aims at, half of it in the
-  model bench's rerun under the DAC fault.
+  transient took 244 to 337 s, the frame 493 s and the model's calibration transient 131 to
+  170 s, and the whole CI run took 53 minutes against the 30 it aims at, 30 of them in the
+  faults, where the model bench reruns at every corner under the DAC fault.
 - The controller's flow times both Liberty corners with one parasitic extraction, and its
   input and output delays are read from the core and the benches, not from a system
   budget.

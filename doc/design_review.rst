@@ -126,7 +126,7 @@ Second review
      - The agreement run carries a known pre-trim offset of 2 to 3 mV at every corner,
        and the model is given the same offset.
      - code_agreement row of the model bench, with seed 110 (+2.2 to +2.4 mV before trim
-       at every corner in the clean-clone CI run of 343bf4e, preamp and DAC extracted), and
+       at every corner in the clean-clone CI run of 0911e7d, preamp and DAC extracted), and
        the DAC weight fault, which the model's yield row catches
 
 Review of the revised preamp
@@ -211,7 +211,7 @@ with small ngspice decks of its own. Figures in the first column are the reviewe
      - Confirmed, and not fixed. A full-size feedback pair with a 1/4 divider gave -73 to
        -80 dBc in the reviewer's runs but 222 uV of output noise, over the budget.
        The frame row holds the large-signal error at tt. The distortion bench gives -48 to
-       -53 dBc at the five corners (model, clean-clone CI run of 343bf4e, preamp and DAC
+       -53 dBc at the five corners (model, clean-clone CI run of 0911e7d, preamp and DAC
        extracted), nearly all third harmonic from the preamp, and the
        stretch row of -66 dBc stays unmet and listed.
      - frame row (tt), step_gain row, distortion bench (model at every corner) and

@@ -26,7 +26,7 @@ d_cosim and Verilator. The preamp and the trim DAC are drawn by Magic Tcl script
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 343bf4e on
+The figures below come from one run of `.ci/run` in a clean clone of commit 0911e7d on
 2026-12-25, which ran `signoff run` on every configuration in `signoff/`. The last column
 says where each figure comes from. The preamp and the trim DAC were simulated from their
 extracted layouts (capacitance only) and every other block from its schematic. The model
@@ -89,10 +89,10 @@ bench), and the drawn blocks' own configurations `signoff/pelreadout_preamp.toml
 `signoff/pelreadout_trimdac.toml` (zero DRC errors, LVS match, their rows on the extraction,
 and the DAC's missing-unit layout fault caught by LVS). The stretch row thd_gain8 is printed
 and gates nothing. It is not met, set by the preamp's third harmonic, and `signoff/pending`
-lists it. Each whole-channel transient took 234 to 289 s of CPU and the frame 571 s, over
+lists it. Each whole-channel transient took 244 to 337 s of CPU and the frame 493 s, over
 the 3 minutes a transient that the CI budget assumed, because the extracted preamp holds
-every finger as a device, and the whole `.ci/run` took 57 minutes against the 30 it aims
-at. Its 117 tests passed.
+every finger as a device, and the whole `.ci/run` took 53 minutes against the 30 it aims
+at. Its 122 tests passed.
 
 ## Use
 
