@@ -654,7 +654,7 @@ preamp's gain is its transconductance ratio (input pair over feedback pair, each
 degeneration) over the feedback divider's 1/2. The search is the controller's: the code
 starts at 100000, and from bit 5 down the trial bit is kept when the latch reads high and
 cleared when it reads low, and the next bit is set. A draw is within the limit when
-|r| <= 0.6 mV, and the yield is the share of such draws.
+``|r| <= 0.6 mV``, and the yield is the share of such draws.
 
 .. list-table::
    :header-rows: 1
