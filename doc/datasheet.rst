@@ -931,8 +931,9 @@ performance table.
 The THD row asks for -66 dBc and is not met at any corner. It is a stretch row, so it gates
 nothing, and it stays listed as unmet. The preamp's feedback pair carries half the input
 pair's current and swings twice as far on it, so its third harmonic does not cancel the
-input pair's (design review, P1). A full-size feedback pair with a 1/4 divider cancels it
-but costs more noise than the noise row allows.
+input pair's (design review, P1). A full-size feedback pair with a 1/4 divider cancels it,
+and gave -72.7 dBc or better at every corner on the schematic, but its noise and power
+miss the noise budget and the power row (design notes, "Third harmonic at gain 8").
 
 ``make thd-check`` checks the model against a transistor transient at tt and 1.62 V: 100
 periods of a 75 mVpp sine at 100 kHz, with an FFT of the last four, on the extracted preamp
@@ -1000,7 +1001,8 @@ Limitations
 -----------
 
 - THD at gain 8 and full scale is -48 to -53 dBc against the stretch row's -66 dBc, set by
-  the preamp (section "Distortion").
+  the preamp (section "Distortion"). The feedback pair that would meet it costs more noise
+  and power than the binding rows leave.
 - The model's offsets are normal distributions fitted to 30 seeds a block. Over 300 seeds
   at tt the chain's offset before trim had a sigma 15% above that of the first 30 (design
   notes, section "Calibration model").

@@ -89,7 +89,7 @@ bench), and the drawn blocks' own configurations `signoff/pelreadout_preamp.toml
 `signoff/pelreadout_trimdac.toml` (zero DRC errors, LVS match, their rows on the extraction,
 and the DAC's missing-unit layout fault caught by LVS). The stretch row thd_gain8 is printed
 and gates nothing. It is not met, set by the preamp's third harmonic, and `signoff/pending`
-lists it. Each whole-channel transient took 244 to 337 s of CPU and the frame 493 s, over
+lists it with the four changes tried, none of which met it within the noise and power rows. Each whole-channel transient took 244 to 337 s of CPU and the frame 493 s, over
 the 3 minutes a transient that the CI budget assumed, because the extracted preamp holds
 every finger as a device, and the whole `.ci/run` took 53 minutes against the 30 it aims
 at. Its 122 tests passed.
