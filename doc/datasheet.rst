@@ -580,8 +580,7 @@ took the model's yield to 75.1 to 81.3%. Bit 2 of the search kept on the wrong l
 polarity (``tests/faults/sar_polarity.patch``) failed all 365 cases of the logic bench, and
 a missing unit in the DAC's MSB array failed LVS in the DAC's own configuration. The
 crossings of the specification's ranges that the corners leave out were run once outside CI
-on the design before the filter's last change, and every row held there (design notes,
-section "Crossings").
+on the design as it stands, and every row held there (design notes, section "Crossings").
 
 Noise
 -----
