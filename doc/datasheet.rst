@@ -207,7 +207,9 @@ offset_calibrated_mismatch the worst of five. Output noise is an estimate from .
 the controls held, because ngspice has no periodic noise analysis. ``doc/results.py``
 printed the table from that run. The run ended in SIGNOFF PASS on all three configurations,
 so every row of the specification is met at every corner except the stretch row of THD,
-which gates nothing and stays listed as unmet.
+which gates nothing and stays listed as unmet. A later clean-clone run, of commit b99c7c4,
+whose cells, benches and RTL are those of 0911e7d, printed the same table and ended in
+SIGNOFF PASS on all three configurations.
 
 .. list-table::
    :header-rows: 1

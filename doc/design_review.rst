@@ -211,8 +211,8 @@ with small ngspice decks of its own. Figures in the first column are the reviewe
      - Confirmed, and not fixed. A full-size feedback pair with a 1/4 divider gave -73 to
        -80 dBc in the reviewer's runs but 222 uV of output noise, over the budget. Four
        changes to the feedback path were tried later (design notes, "Third harmonic at
-       gain 8"). The full-size pair gives -72.7 dBc or better but misses the noise budget
-       and the power row, and the changes that keep the power miss the THD row.
+       gain 8"). The full-size pair gives -72.7 dBc or better on the schematic but misses the
+       noise budget and the power row, and the changes that keep the power miss the THD row.
        The frame row holds the large-signal error at tt. The distortion bench gives -48 to
        -53 dBc at the five corners (model, clean-clone CI run of 0911e7d, preamp and DAC
        extracted), nearly all third harmonic from the preamp, and the

@@ -38,7 +38,9 @@ capacitors; ff_cold at 1.98 V and -20 C with low ones. The input common mode is 
 0.5 V at ss_cold and 0.2 V elsewhere, and the THD row is taken at 1.62 V. Rows with samples
 give the sigma of 30 fixed-seed mismatch samples, and offset_calibrated_mismatch the worst
 of 5. Output noise is an estimate from .noise with the controls held. The table was printed
-by `doc/results.py` from that run.
+by `doc/results.py` from that run. A later clean-clone run, of commit b99c7c4, whose cells,
+benches and RTL are those of 0911e7d, printed the same table and ended in SIGNOFF PASS
+on all three configurations.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
