@@ -11,6 +11,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted"}
 
@@ -108,15 +111,10 @@ def bench_figures(folder, bench, names):
         if len(runs) != 1:
             raise FileNotFoundError(f"{len(runs)} runs of {bench} at {corner} under {folder}")
         log = runs[0] / "command.log"
-        found = {}
-        for line in log.read_text().splitlines():
-            name, _, value = line.partition(" = ")
-            if name.strip() in names:
-                found[name.strip()] = float(value)
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise ValueError(f"{log} lacks {', '.join(missing)}")
-        table[corner] = found
+        try:
+            table[corner] = spice.figures(log.read_text(), names)
+        except spice.BenchError as error:
+            raise ValueError(f"{log}: {error}") from error
     return table
 
 
