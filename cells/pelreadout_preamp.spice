@@ -1,11 +1,11 @@
 .subckt pelreadout_preamp vdd vss inp inn vref out ib sum_p sum_n sense
 
 * bias
-XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA reference, vdsat near 0.2 V
-XMPN vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA into the sink reference
+XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 10 uA reference at the tails' density
+XMPN vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 20 uA into the sink reference
 XMNB vbn vbn rnb vss sky130_fd_pr__nfet_01v8 w=37.5 l=1.5 nf=5 ad=10.88 as=10.88 pd=75.58 ps=75.58 $ sink density, 0.53 uA/um, leaves 45 uA for the fold
 XRNB rnb vss vss sky130_fd_pr__res_high_po w=1.41 l=27 $ 6.5 kohm, 0.13 V at 20 uA like the sink resistors
-XMPC vcas ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA for the cascode bias
+XMPC vcas ib vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 10 uA for the cascode bias
 XMCB vcas vcas ycas vss sky130_fd_pr__nfet_01v8 w=17.8 l=2 nf=2 ad=5.16 as=5.16 pd=36.18 ps=36.18 $ cascode density
 * the summing nodes hang from vref, not from a resistor times the bias current: that product
 * rose to 0.43 V with hot high resistors and pushed the input pair out of saturation at vcm 0.2 V
@@ -13,22 +13,22 @@ XRCA vref ycas vss sky130_fd_pr__res_high_po w=1.41 l=65 $ 15 kohm, with xrcb se
 XRCB ycas vss vss sky130_fd_pr__res_high_po w=1.41 l=19.2 $ 4.7 kohm
 
 * input pair tails
-XMT1a s1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ half of the 270 uA tail
-XMT1b s1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ half of the 270 uA tail
-XMT2a s2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ half of the 270 uA tail
-XMT2b s2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ half of the 270 uA tail
+XMT1a s1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=2 nf=27 ad=93.96 as=93.96 pd=648.58 ps=648.58 $ half of the 270 uA tail, wide for a low vdsat, since the pair sits high at ss_cold and vcm 0.5 V
+XMT1b s1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=2 nf=27 ad=93.96 as=93.96 pd=648.58 ps=648.58 $ half of the 270 uA tail
+XMT2a s2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=2 nf=27 ad=93.96 as=93.96 pd=648.58 ps=648.58 $ half of the 270 uA tail
+XMT2b s2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=2 nf=27 ad=93.96 as=93.96 pd=648.58 ps=648.58 $ half of the 270 uA tail
 
-* input pair, well at the middle of r1
-XM1a sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side, near weak inversion for gm
-XM1b sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM1c sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM1d sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM2a sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM2b sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM2c sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM2d sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
+* input pair, well held above the middle of r1
+XM1a sum_p inp s1 nw1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side, near weak inversion for gm
+XM1b sum_p inp s1 nw1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
+XM1c sum_p inp s1 nw1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
+XM1d sum_p inp s1 nw1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
+XM2a sum_n inn s2 nw1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
+XM2b sum_n inn s2 nw1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
+XM2c sum_n inn s2 nw1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
+XM2d sum_n inn s2 nw1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
 
-* r1, four units in parallel each side of the well tap
+* r1, four units in parallel each side of its midpoint w1
 XR1a s1 w1 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ unit near 525 ohm, shared with r2
 XR1b s1 w1 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ unit
 XR1c s1 w1 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ unit
@@ -38,24 +38,32 @@ XR1f w1 s2 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ unit
 XR1g w1 s2 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ unit
 XR1h w1 s2 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ unit
 
+* well bias
+* each well sits 0.3 V above the middle of its own degeneration resistor. The reverse bias raises
+* the lvt threshold so that the input pair keeps its drain-source voltage at fs, 85 C and vcm 0.2 V
+XMW1 nw1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 5 uA, enters the pair's sources as common mode
+XRW1 nw1 w1 vss sky130_fd_pr__res_high_po w=0.35 l=65 $ 60 kohm, 0.3 V
+XMW2 nw2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same bias, so both pairs keep one slope factor
+XRW2 nw2 w2 vss sky130_fd_pr__res_high_po w=0.35 l=65 $ 60 kohm
+
 * feedback dividers, k = 1/2
 * the output divider senses out at its own port, so a loop probe can break it
-XRDo1 sense fbo vss sky130_fd_pr__res_high_po w=5.73 l=42 $ 2.45 kohm, wide for matching
+XRDo1 sense fbo vss sky130_fd_pr__res_high_po w=5.73 l=42.08 $ 2.45 kohm, wide for matching, 0.2% long to centre the chain's gain error
 XRDo2 fbo vss vss sky130_fd_pr__res_high_po w=5.73 l=42 $ 2.45 kohm
-XRDr1 vref fbr vss sky130_fd_pr__res_high_po w=5.73 l=42 $ 2.45 kohm
+XRDr1 vref fbr vss sky130_fd_pr__res_high_po w=5.73 l=42.08 $ 2.45 kohm, as xrdo1
 XRDr2 fbr vss vss sky130_fd_pr__res_high_po w=5.73 l=42 $ 2.45 kohm
 
 * feedback pair tails
-XMT3 s3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ 135 uA, half the input tail
-XMT4 s4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ 135 uA, half the input tail
+XMT3 s3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=2 nf=27 ad=93.96 as=93.96 pd=648.58 ps=648.58 $ 135 uA, half the input tail
+XMT4 s4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=2 nf=27 ad=93.96 as=93.96 pd=648.58 ps=648.58 $ 135 uA, half the input tail
 
-* feedback pair, half-size replica, drains crossed
-XM3a sum_n fbo s3 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
-XM3b sum_n fbo s3 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
-XM4a sum_p fbr s4 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
-XM4b sum_p fbr s4 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
+* feedback pair, half-size replica, drains crossed, well held as the input pair's
+XM3a sum_n fbo s3 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
+XM3b sum_n fbo s3 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
+XM4a sum_p fbr s4 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
+XM4b sum_p fbr s4 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
 
-* r2, two units in parallel each side of the well tap
+* r2, two units in parallel each side of its midpoint w2
 XR2a s3 w2 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ same unit as r1
 XR2b s3 w2 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ same unit as r1
 XR2c w2 s4 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ same unit as r1
