@@ -1,7 +1,7 @@
 .subckt pelreadout_trimdac vdd vss ib d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b cal cal_b out_p out_n
 
 * reference
-XMREF ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=16 nf=10 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 10 uA at the unit length, unit near 1/112 for a half-span of 4.8 mV at ss_hot
+XMREF ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=51 l=16 nf=10 ad=14.79 as=14.79 pd=102.58 ps=102.58 $ 10 uA at the unit length, unit near 1/102 of it, sets the span
 
 * bit 5
 XU5_0 c5 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, long for matching

@@ -1,5 +1,5 @@
 # reference, the one device that rescales the span
-set xmref_w 56
+set xmref_w 51
 set xmref_nf 10
 
 set unit_w 0.5
