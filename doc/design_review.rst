@@ -259,3 +259,56 @@ with small ngspice decks of its own. Figures in the first column are the reviewe
      - Tails drawn with 6 um fingers (27 fingers), and the sink reference rescaled so
        that the fold keeps 45 uA.
      - preamp layout (LVS), phase_margin_preamp row
+
+Review of the built channel
+---------------------------
+
+The built channel was reviewed from a clean clone and at corners outside the locked set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At process fs, 85 C, high passives and vcm 0.2 V the gain error was -2.03% at
+       1.62 V and -2.12% at 1.98 V at every gain, and the step gain -1.98% at 1.98 V. The
+       lvt threshold there is 0.205 V, so the input pair had 0.264 V of drain-source
+       voltage against 0.150 V of saturation voltage, and its gm fell 1.9% below the
+       replica's.
+     - serious
+     - Each pair's well is held above the midpoint of its own degeneration resistor by a
+       current through a resistor, which raises the threshold. The tails are twice as wide
+       and the dividers centre the channel's gain (design notes, "Gain at the mixed process
+       corners").
+     - ac, channel and offset_preamp benches at sf and fs, 85 C and -20 C, both supply ends
+       and both common-mode ends (make crossings), and the rows of the configuration
+       pelreadout_mixed at fs, 85 C and vcm 0.2 V
+   * - H2
+     - A clean-clone CI run took 229 minutes of CPU, about two hours on a two-core
+       machine. The extracted preamp's 769 finger devices, DC points that fell back to gmin
+       stepping and a DAC fault that reran the calibration transient carried most of it.
+     - serious
+     - The preamp is drawn with wide fingers, the drawn blocks are simulated with their
+       parallel fingers merged, DC points start from a nodeset, and the DAC fault is aimed
+       at a bench without the calibration transient.
+     - CPU of the whole run printed at the end of .ci/run and recorded in the README, and
+       the CPU report of every bench
+   * - H3
+     - The agreement run's mismatch seed was picked by a scan made by hand, so a change to
+       a cell or a layout could silently move its pre-trim offset under 1 mV.
+     - minor
+     - The model bench takes the first seed of a fixed list whose simulated pre-trim level
+       lies between 2 and 3 mV and prints the seed and its level.
+     - model bench's agreement_seed and agreement level figures at every corner, and a
+       test of the choice
+   * - H4
+     - The preamp was drawn as a 678 by 120 um strip of 81,145 um2 with 769 extracted
+       devices.
+     - minor
+     - Redrawn compact with wide fingers.
+     - the preamp configuration's area goal (at most 40,000 um2), DRC and LVS
