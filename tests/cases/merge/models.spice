@@ -1,0 +1,28 @@
+* stand-in for the kit's MOSFET wrappers, in the form of its continuous models
+.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
++
+.param  l = 1 w = 1 nf = 1 ad = 0 as = 0 pd = 0 ps = 0 nrd = {0.14/w} nrs = {0.14/w}
++ sa = 0 sb = 0 sd = 0
++ swx_vth = {sw_vth0_sky130_fd_pr__nfet_01v8+sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)+sw_vth0_sky130_fd_pr__nfet_01v8_mc}
+Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w} ad = {ad} as = {as} pd = {pd} ps = {ps} nrd = {nrd} nrs = {nrs} sa = {sa} sb = {sb} sd = {sd} nf = {nf}
+* + mulu0  = sw_u0_sky130_fd_pr__nfet_01v8
++ delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}
+.model nshort_model.1 nmos
++ level = 54 lmin = 1.5E-7 lmax = 2.02E-5 wmin = 4.2E-7 wmax = 1.01E-3
+.ends sky130_fd_pr__nfet_01v8
+
+.subckt  sky130_fd_pr__pfet_01v8  d g s b  mult=1
++
+.param  l = 1 w = 1 nf = 1 ad = 0 as = 0 pd = 0 ps = 0 nrd = {0.14/w} nrs = {0.14/w} sa = 0 sb = 0 sd = 0
++ swx_nrds = {361*nf/w+1489}
+Msky130_fd_pr__pfet_01v8  d g s b pshort_model l = {l} w = {w} ad = {ad} as = {as} pd = {pd} ps = {ps} nrd = {nrd} nrs = {nrs} sa = {sa} sb = {sb} sd = {sd} nf = {nf}
++ delvto = {(sw_vth0_sky130_fd_pr__pfet_01v8+sw_vth0_sky130_fd_pr__pfet_01v8_mc)*(0.0230*8/l+0.9770)*(0.028*7/w+0.972)*(0.0005*56/(w*l)+0.9995)+sw_mm_vth0_sky130_fd_pr__pfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+.model pshort_model.1 pmos
++ level = 54 lmin = 1.5E-7 lmax = 2.02E-5 wmin = 4.2E-7 wmax = 1.01E-3
+.ends sky130_fd_pr__pfet_01v8
+
+.subckt  sky130_fd_pr__nfet_20v0  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
+Msky130_fd_pr__nfet_20v0  d g x b nhv_model l = {l} w = {w} nf = {nf}
+rdrift x s {100/w}
+.ends sky130_fd_pr__nfet_20v0
