@@ -2,9 +2,10 @@ PYTHON ?= python3
 COSIM_DIR = build/cosim
 RTL = rtl/pelreadout_cosim.v rtl/pelreadout_cal.sv
 LAYOUT_DIR = build/layout
+MERGED_DIR = build/merged
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout layout-preamp layout-trimdac channel test signoff plots clean noise-table crossings flow thd-check
+.PHONY: all cosim layout layout-preamp layout-trimdac merged channel test signoff plots clean noise-table crossings flow thd-check
 
 all: cosim
 
@@ -29,33 +30,42 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 	$(MAGIC) $< < /dev/null > $(LAYOUT_DIR)/$*.log 2>&1 || { tail -n 20 $(LAYOUT_DIR)/$*.log; rm -f $@; exit 1; }
 	test -f $@
 
+# drawn blocks' extractions, parallel fingers merged
+# -D merged= takes the configuration's own extraction away, so that signoff writes Magic's.
+merged: $(MERGED_DIR)/pelreadout_preamp.spice $(MERGED_DIR)/pelreadout_trimdac.spice
+
+$(MERGED_DIR)/%.spice: $(LAYOUT_DIR)/%.gds cells/%.spice layout/merge_fingers.py
+	rm -f $@ build/extracted/$*.spice
+	signoff extract -D merged= signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
 # the controller through the stock OpenROAD flow, into build/flow
 flow:
 	$(PYTHON) flow/flow.py
 
-channel: cosim layout
+channel: cosim layout merged
 	signoff sim signoff/pelreadout.toml channel --corner tt --samples 0
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim layout merged
 	signoff run signoff/pelreadout.toml
 
 # per-device noise at one corner on the schematic, whose device names are readable, for example make noise-table CORNER=ss_hot
 CORNER ?= ff_hot
-noise-table: cosim layout
+noise-table: cosim layout merged
 	signoff sim signoff/pelreadout.toml noise --corner $(CORNER) --schematic
 	$(PYTHON) benches/noise_table.py build/signoff/pelreadout.sim.noise/spec/noise/$(CORNER)/noise_summary.txt
 
 # each block's bench once at the crossings that the locked corners leave out
 CROSSINGS = ss_cold_low_rc,ss_cold_low_rc_vcm02,tt_vcm02,tt_vcm05,ss_hot_vcm05,ss_cold_vcm02,ff_hot_vcm05,ff_cold_vcm05
-crossings: cosim layout
+crossings: cosim layout merged
 	signoff sim crossings/pelreadout_crossings.toml ac noise stability follower channel \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings -j 2
 
 # the distortion model's check against a transistor transient at tt and 1.62 V, once, outside CI
-thd-check: cosim layout
+thd-check: cosim layout merged
 	signoff sim benches/thd_check.toml distortion_tran --corner tt --at vdd=1.62 --out build/thd-check
 
 clean:
