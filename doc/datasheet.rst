@@ -974,13 +974,18 @@ instances, tap and fill cells included, and its results are rows of the performa
 Layout
 ------
 
-The preamp and the trim DAC are drawn by two Magic Tcl scripts in ``layout/`` that place the
-kit's device generators and wire them, and ``make layout`` writes their GDS under
-``build/layout/``. Each passes zero DRC errors in the kit's KLayout deck and in Magic's full
-rules, and matches its schematic in LVS, in a signoff configuration of its own
+The preamp and the trim DAC are drawn by two Magic Tcl scripts in ``layout/`` that place
+the kit's device generators and wire them, and ``make layout`` writes their GDS under
+``build/layout/``. Each passes zero DRC errors in the kit's KLayout deck and in Magic's
+full rules, and matches its schematic in LVS, in a signoff configuration of its own
 (``signoff/pelreadout_preamp.toml``, ``signoff/pelreadout_trimdac.toml``). The channel's
 benches simulate both from Magic's capacitance extraction, and every other block from its
-schematic with estimated wire loads.
+schematic with estimated wire loads. ``make merged`` writes that extraction with each set
+of parallel fingers as one device of the summed width and finger count, except where the
+kit's threshold correction would move by more than 5%, which keeps the DAC's units apart
+(design notes, section "Benches"). The preamp then holds 62 devices in place of 769 and the
+DAC 81 in place of 133, and every configuration simulates these netlists. The performance
+table above was run on Magic's netlists as they come.
 
 The preamp's input pair is a two by four common-centroid array with dummies all round, in an
 n-well of its own tied to the middle of R1, and the feedback pair a two by two array in its
@@ -1014,11 +1019,14 @@ Limitations
   noise analysis and its devices are silent in transient.
 - Only the preamp and the trim DAC are drawn. Every other block is simulated from its
   schematic with estimated wire loads, and extraction is capacitance only.
-- The extracted preamp holds every finger as a device, so each whole-channel transient takes
-  more than the 3 minutes of CPU that the CI budget assumed. In the run above each channel
-  transient took 244 to 337 s, the frame 493 s and the model's calibration transient 131 to
-  170 s, and the whole CI run took 53 minutes against the 30 it aims at, 30 of them in the
-  faults, where the model bench reruns at every corner under the DAC fault.
+- In the run above the extracted preamp held every finger as a device, so each
+  whole-channel transient took more than the 3 minutes of CPU that the CI budget assumed.
+  Each channel transient took 244 to 337 s, the frame 493 s and the model's calibration
+  transient 131 to 170 s, and the whole CI run took 53 minutes against the 30 it aims at,
+  30 of them in the faults, where the model bench reruns at every corner under the DAC
+  fault. With parallel fingers merged the channel transient at tt takes about a third of
+  the CPU it takes on Magic's netlist, near that of the schematic (design notes, section
+  "Benches").
 - The controller's flow times both Liberty corners with one parasitic extraction, and its
   input and output delays are read from the core and the benches, not from a system
   budget.

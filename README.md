@@ -106,6 +106,8 @@ Two commands do all set-up on a fresh machine, from the project's root:
 | `make test` | builds the controller and passes the project's tests |
 
 Other targets: `make layout` draws the blocks that have layouts under `build/layout/`,
+`make merged` writes their extractions with parallel fingers merged under `build/merged/`,
+which every configuration simulates (`-D merged=` on `signoff` simulates Magic's own),
 `make noise-table CORNER=ss_hot` prints the output noise of each block and of the largest
 devices at one corner, `make crossings` runs the short benches at the crossings of the
 specification's ranges that the locked corners leave out, `make thd-check` checks the
@@ -129,7 +131,7 @@ Python 3 with NumPy and pytest (and matplotlib for `make plots`), and the SKY130
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice decks, the command benches' scripts and the controller's logic benches |
 | `model/` | the calibration model and the distortion model, in Python |
-| `layout/` | Magic Tcl scripts that draw the blocks with layouts |
+| `layout/` | Magic Tcl scripts that draw the blocks with layouts, and the script that merges the parallel fingers of their extractions |
 | `flow/` | the controller's OpenROAD configuration, its constraints and the script that runs and judges the flow |
 | `crossings/` | the configuration of the crossing runs |
 | `signoff/` | the configurations, the copy of the specification's limits, and the open items |
