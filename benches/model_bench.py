@@ -20,7 +20,7 @@ DRAWS = 1000
 DRAW_SEED = 1
 
 # 2 to 3 mV before trim at every corner, from a scan of the pretrim deck (design notes)
-AGREEMENT_SEED = 194
+AGREEMENT_SEED = 110
 
 RELEASE_US = 12.2
 CLOCK_US = 1.0

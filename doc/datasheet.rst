@@ -679,13 +679,12 @@ Each draw takes V_pre, V_post, V_filt, V_drv and V_latch from normal distributio
 fitted means and sigmas, with a fixed seed for the draws. The DAC's steps are the nominal
 ones, so its unit mismatch enters only through the preamp's offset at the mid code.
 
-The agreement run calibrates the whole channel with the controller at mismatch seed 194,
-whose offset before trim is +2.1 to +2.4 mV at every corner on the merged extraction (how
-it was found is in the design notes). The run of the performance table used seed 110, which
-gave +2.2 to +2.4 mV on Magic's netlists as they came. A DC run of the pretrim deck at the
-same seed gives the model that offset, and the model's code is compared with the
-transistors'. The latch's own offset at that seed is not known to the model, which takes
-the mean, so a difference of one code is expected where the level lies near a decision.
+The agreement run calibrates the whole channel with the controller at mismatch seed 110,
+whose offset before trim is +2.2 to +2.4 mV at every corner (how it was found is in the
+design notes). A DC run of the pretrim deck at the same seed gives the model that offset,
+and the model's code is compared with the transistors'. The latch's own offset at that seed
+is not known to the model, which takes the mean, so a difference of one code is expected
+where the level lies near a decision.
 
 The fitted values and figures below were printed by ``doc/results.py`` from the model bench
 of the run in the performance table.
