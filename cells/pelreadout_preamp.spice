@@ -1,32 +1,34 @@
 .subckt pelreadout_preamp vdd vss inp inn vref out ib sum_p sum_n sense
 
 * bias
-XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA reference, vdsat near 0.2 V
-XMPN vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA into the sink reference
-XMNB vbn vbn rnb vss sky130_fd_pr__nfet_01v8 w=37.5 l=1.5 nf=5 ad=10.88 as=10.88 pd=75.58 ps=75.58 $ sink density, 0.53 uA/um, leaves 45 uA for the fold
+XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA reference, vdsat near 0.2 V
+* xmpn's one 24 um finger is near the tails' 27 um, so the sink and tail currents shift alike
+* against the 12 um reference and the fold current holds
+XMPN vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA into the sink reference
+XMNB vbn vbn rnb vss sky130_fd_pr__nfet_01v8 w=37.5 l=1.5 nf=1 ad=10.88 as=10.88 pd=75.58 ps=75.58 $ sink density, 0.53 uA/um, leaves 45 uA for the fold
 XRNB rnb vss vss sky130_fd_pr__res_high_po w=1.41 l=27 $ 6.5 kohm, 0.13 V at 20 uA like the sink resistors
-XMPC vcas ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA for the cascode bias
-XMCB vcas vcas ycas vss sky130_fd_pr__nfet_01v8 w=17.8 l=2 nf=2 ad=5.16 as=5.16 pd=36.18 ps=36.18 $ cascode density
+XMPC vcas ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA for the cascode bias
+XMCB vcas vcas ycas vss sky130_fd_pr__nfet_01v8 w=17.8 l=2 nf=1 ad=5.16 as=5.16 pd=36.18 ps=36.18 $ cascode density
 * the summing nodes hang from vref, not from a resistor times the bias current: that product
 * rose to 0.43 V with hot high resistors and pushed the input pair out of saturation at vcm 0.2 V
 XRCA vref ycas vss sky130_fd_pr__res_high_po w=1.41 l=65 $ 15 kohm, with xrcb sets ycas near 0.26 V
 XRCB ycas vss vss sky130_fd_pr__res_high_po w=1.41 l=19.2 $ 4.7 kohm
 
 * input pair tails
-XMT1a s1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ half of the 270 uA tail
-XMT1b s1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ half of the 270 uA tail
-XMT2a s2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ half of the 270 uA tail
-XMT2b s2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ half of the 270 uA tail
+XMT1a s1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=6 ad=23.49 as=31.32 pd=163.74 ps=218.32 $ half of the 270 uA tail
+XMT1b s1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=6 ad=23.49 as=31.32 pd=163.74 ps=218.32 $ half of the 270 uA tail
+XMT2a s2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=6 ad=23.49 as=31.32 pd=163.74 ps=218.32 $ half of the 270 uA tail
+XMT2b s2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=6 ad=23.49 as=31.32 pd=163.74 ps=218.32 $ half of the 270 uA tail
 
 * input pair, well at the middle of r1
-XM1a sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side, near weak inversion for gm
-XM1b sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM1c sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM1d sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM2a sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM2b sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM2c sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
-XM2d sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ quarter of a side
+XM1a sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ quarter of a side, near weak inversion for gm
+XM1b sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ quarter of a side
+XM1c sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ quarter of a side
+XM1d sum_p inp s1 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ quarter of a side
+XM2a sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ quarter of a side
+XM2b sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ quarter of a side
+XM2c sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ quarter of a side
+XM2d sum_n inn s2 w1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ quarter of a side
 
 * r1, four units in parallel each side of the well tap
 XR1a s1 w1 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ unit near 525 ohm, shared with r2
@@ -46,14 +48,14 @@ XRDr1 vref fbr vss sky130_fd_pr__res_high_po w=5.73 l=42 $ 2.45 kohm
 XRDr2 fbr vss vss sky130_fd_pr__res_high_po w=5.73 l=42 $ 2.45 kohm
 
 * feedback pair tails
-XMT3 s3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ 135 uA, half the input tail
-XMT4 s4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=27 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ 135 uA, half the input tail
+XMT3 s3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=6 ad=23.49 as=31.32 pd=163.74 ps=218.32 $ 135 uA, half the input tail
+XMT4 s4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=2 nf=6 ad=23.49 as=31.32 pd=163.74 ps=218.32 $ 135 uA, half the input tail
 
 * feedback pair, half-size replica, drains crossed
-XM3a sum_n fbo s3 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
-XM3b sum_n fbo s3 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
-XM4a sum_p fbr s4 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
-XM4b sum_p fbr s4 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=400.58 ps=400.58 $ same device as the input pair
+XM3a sum_n fbo s3 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
+XM3b sum_n fbo s3 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
+XM4a sum_p fbr s4 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
+XM4b sum_p fbr s4 w2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
 
 * r2, two units in parallel each side of the well tap
 XR2a s3 w2 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ same unit as r1
@@ -63,26 +65,26 @@ XR2d w2 s4 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ same unit as r1
 
 * summing node sinks
 * current into sum_n moves out up, into sum_p down
-XMSpa sum_p vbn rsp vss sky130_fd_pr__nfet_01v8 w=500 l=1.5 nf=50 ad=145 as=145 pd=1000.58 ps=1000.58 $ half of 450 uA
-XMSpb sum_p vbn rsp vss sky130_fd_pr__nfet_01v8 w=500 l=1.5 nf=50 ad=145 as=145 pd=1000.58 ps=1000.58 $ half of 450 uA
-XMSna sum_n vbn rsn vss sky130_fd_pr__nfet_01v8 w=500 l=1.5 nf=50 ad=145 as=145 pd=1000.58 ps=1000.58 $ half of 450 uA
-XMSnb sum_n vbn rsn vss sky130_fd_pr__nfet_01v8 w=500 l=1.5 nf=50 ad=145 as=145 pd=1000.58 ps=1000.58 $ half of 450 uA
+XMSpa sum_p vbn rsp vss sky130_fd_pr__nfet_01v8 w=500 l=1.5 nf=8 ad=72.5 as=90.62 pd=502.32 ps=627.9 $ half of 450 uA
+XMSpb sum_p vbn rsp vss sky130_fd_pr__nfet_01v8 w=500 l=1.5 nf=8 ad=72.5 as=90.62 pd=502.32 ps=627.9 $ half of 450 uA
+XMSna sum_n vbn rsn vss sky130_fd_pr__nfet_01v8 w=500 l=1.5 nf=8 ad=72.5 as=90.62 pd=502.32 ps=627.9 $ half of 450 uA
+XMSnb sum_n vbn rsn vss sky130_fd_pr__nfet_01v8 w=500 l=1.5 nf=8 ad=72.5 as=90.62 pd=502.32 ps=627.9 $ half of 450 uA
 XRSpa rsp vss vss sky130_fd_pr__res_high_po w=5.73 l=8.9 $ two units make 289 ohm, 0.13 V drop sets the sink noise
 XRSpb rsp vss vss sky130_fd_pr__res_high_po w=5.73 l=8.9 $ unit
 XRSna rsn vss vss sky130_fd_pr__res_high_po w=5.73 l=8.9 $ two units make 289 ohm
 XRSnb rsn vss vss sky130_fd_pr__res_high_po w=5.73 l=8.9 $ unit
 
 * folded cascodes and degenerated mirror load
-XMCp h vcas sum_p vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 45 uA, large for low flicker
-XMCn d vcas sum_n vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 45 uA, large for low flicker
-XMLd d d yd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=12 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 45 uA at low overdrive, so d keeps 0.75 V at ss_cold
-XMLh h d yh vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=12 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ matches xmld
+XMCp h vcas sum_p vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ 45 uA, large for low flicker
+XMCn d vcas sum_n vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ 45 uA, large for low flicker
+XMLd d d yd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ 45 uA at low overdrive, so d keeps 0.75 V at ss_cold
+XMLh h d yh vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ matches xmld
 XRLd vdd yd vss sky130_fd_pr__res_high_po w=1.41 l=8.3 $ 2.2 kohm, 0.1 V drop takes the mirror flicker down
 XRLh vdd yh vss sky130_fd_pr__res_high_po w=1.41 l=8.3 $ 2.2 kohm
 
 * output stage
-XM6 out h vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1 nf=18 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 300 uA, the divider takes 180 of it
-XM7 out vbn r7 vss sky130_fd_pr__nfet_01v8 w=250 l=1.5 nf=25 ad=72.5 as=72.5 pd=500.58 ps=500.58 $ 112 uA at the sink density
+XM6 out h vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32 $ 300 uA, the divider takes 180 of it
+XM7 out vbn r7 vss sky130_fd_pr__nfet_01v8 w=250 l=1.5 nf=4 ad=36.25 as=54.38 pd=251.16 ps=376.74 $ 112 uA at the sink density
 XR7 r7 vss vss sky130_fd_pr__res_high_po w=5.73 l=19.2 $ 1.16 kohm, scaled sink resistor
 XRZ h cz vss sky130_fd_pr__res_high_po w=1.41 l=5 $ zero nulling near 1.4 kohm
 XCC cz out sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, loop crossover near 18 MHz

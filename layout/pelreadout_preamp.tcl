@@ -1,25 +1,25 @@
 # device sizes as in cells/pelreadout_preamp.spice, w the total width in um
-set xmpb {w 12 l 2 nf 2}
-set xmpn {w 24 l 2 nf 4}
-set xmnb {w 37.5 l 1.5 nf 5}
-set xmpc {w 12 l 2 nf 2}
-set xmcb {w 17.8 l 2 nf 2}
-set xmt1 {w 162 l 2 nf 27 count 2}
-set xmt2 {w 162 l 2 nf 27 count 2}
-set xmt3 {w 162 l 2 nf 27}
-set xmt4 {w 162 l 2 nf 27}
-set xm1 {w 200 l 1 nf 10 count 4}
-set xm2 {w 200 l 1 nf 10 count 4}
-set xm3 {w 200 l 1 nf 10 count 2}
-set xm4 {w 200 l 1 nf 10 count 2}
-set xmsp {w 500 l 1.5 nf 50 count 2}
-set xmsn {w 500 l 1.5 nf 50 count 2}
-set xmcp {w 80 l 2 nf 8}
-set xmcn {w 80 l 2 nf 8}
-set xmld {w 96 l 1 nf 12}
-set xmlh {w 96 l 1 nf 12}
-set xm6 {w 144 l 1 nf 18}
-set xm7 {w 250 l 1.5 nf 25}
+set xmpb {w 12 l 2 nf 1}
+set xmpn {w 24 l 2 nf 1}
+set xmnb {w 37.5 l 1.5 nf 1}
+set xmpc {w 12 l 2 nf 1}
+set xmcb {w 17.8 l 2 nf 1}
+set xmt1 {w 162 l 2 nf 6 count 2}
+set xmt2 {w 162 l 2 nf 6 count 2}
+set xmt3 {w 162 l 2 nf 6}
+set xmt4 {w 162 l 2 nf 6}
+set xm1 {w 200 l 1 nf 5 count 4}
+set xm2 {w 200 l 1 nf 5 count 4}
+set xm3 {w 200 l 1 nf 5 count 2}
+set xm4 {w 200 l 1 nf 5 count 2}
+set xmsp {w 500 l 1.5 nf 8 count 2}
+set xmsn {w 500 l 1.5 nf 8 count 2}
+set xmcp {w 80 l 2 nf 2}
+set xmcn {w 80 l 2 nf 2}
+set xmld {w 96 l 1 nf 4}
+set xmlh {w 96 l 1 nf 4}
+set xm6 {w 144 l 1 nf 6}
+set xm7 {w 250 l 1.5 nf 4}
 set xr1 {w 5.73 l 8 count 8}
 set xr2 {w 5.73 l 8 count 4}
 set xrs {w 5.73 l 8.9 count 4}
@@ -36,12 +36,19 @@ set xcc {w 45 l 45}
 set r12_order {d p q s q p t t p q s q p d}
 set rs_order {d p n n p d}
 set rd_order {d o1 r1 o2 r2 d}
-set tail_order {xmt1a xmt2a xmt3 xmt4 xmt2b xmt1b}
-set sink_order {{xmspa xmsna} {xmsnb xmspb}}
 
-# channel tracks, top to bottom
-set tracks {ib inp inn sense fbo fbr vss yd yh cz d h out vref vbn vcas sum_p sum_n
-    s1 s2 s3 s4 w1 w2 rnb ycas r7 rsp rsn}
+# tails by row, top row first, and the sinks in one row
+set tail_order {{xmt1a xmt2a} {xmt3 xmt4} {xmt2b xmt1b}}
+set sink_order {xmspa xmsna xmsnb xmspb}
+
+# width in um of the free room beside the feedback gates and beside the cascodes, where the
+# chopped mode's switches will go
+set chopper_room 12
+
+# channel tracks, top to bottom: those of the top row alone, those of the pairs, the others of
+# both rows, those of the bottom row alone; vss has one track for each row
+set tracks {vss ib sense yd yh inp inn fbo fbr s1 s2 s3 s4 sum_p sum_n w1 w2
+    cz d h out vref vcas vbn ycas rnb r7 rsp rsn vss}
 
 set ports {vdd vss inp inn vref out ib sum_p sum_n sense}
 
@@ -50,6 +57,12 @@ units internal
 snap internal
 proc um {x} { return [expr {round($x * 200)}] }
 proc size {dims key} { return [dict get $dims $key] }
+
+# sizes of an instance, xm1a taking those of xm1
+proc dims {name} {
+    if {[info exists ::$name]} { return [set ::$name] }
+    return [set ::[string range $name 0 end-1]]
+}
 
 # xm1 with a count of 4 stands for xm1a to xm1d
 proc instances {name} {
@@ -118,15 +131,23 @@ proc mos {name device x y anchor dims {finger {}}} {
     return $bbox
 }
 
-# gate midpoints of a device, nearest the k-th first
-proc taps {name k} {
+# places for a stub on the bar of one parity (0 or 1) or on the gate bar, nearest first to
+# the point that lies the fraction toward of the half width from the middle; a via2 on a bar
+# keeps off that bar's own via1s
+proc spots {name kind toward} {
     global geo
-    return [around [dict get $geo($name) gates] $k]
-}
-
-proc around {places k} {
-    set order [lmap place $places i [lsearch -all $places *] { list [expr {abs($i - $k)}] $place }]
-    return [lmap item [lsort -integer -index 0 $order] { lindex $item 1 }]
+    dict with geo($name) {}
+    if {$kind eq "gate"} {
+        set places [concat $gates [lrange $strips 1 end-1]]
+    } else {
+        set places $gates
+        foreach x $strips k [lsearch -all $strips *] {
+            if {$k % 2 != $kind} { lappend places $x }
+        }
+    }
+    set goal [expr {$cx + $toward * ([lindex $strips end] - [lindex $strips 0]) / 2.0}]
+    set order [lmap place $places { list [expr {abs($place - $goal)}] $place }]
+    return [lmap item [lsort -real -index 0 $order] { lindex $item 1 }]
 }
 
 # m2 bar over the top (1) or bottom (-1) of the fingers, with via1 on every other strip;
@@ -165,12 +186,60 @@ proc comb {name side} {
     return $y
 }
 
-# a pin is a via2 on an m2 bar, a stacked via on m1 or a via3 on m4, from which an m3 stub runs
-# to its track or rail; it lists the places its stub may take, and the stubs are laid at the end
+# a pin is a via2 on an m2 bar, a stacked via on m1 or a point on m4, from which a stub runs to
+# its track or rail; it lists the places its stub may take, and the stubs are laid at the end.
+# Stubs of the top row run in m3 and those of the bottom and inner rows in m4, so that the two
+# rows meet only where an m4 stub lands on its track. In the top row vdd runs up to its rail, in
+# the bottom row vss down to its own, and every other net, and every net of an inner row, to its
+# track in the channel.
 set pins {}
 proc pin {net places y kind row} {
     global pins
     lappend pins [list $net $places $y $kind $row [llength $places]]
+}
+
+# transistor with its source bar on side (1 top, -1 bottom) and its drain and gate bars on the
+# other; toward sets where each stub would rather run, drain, gate and source, as in spots.
+# A diode's gate joins its drain bar in m2, so it needs no stub of its own.
+proc fet {name device x y anchor row side nets toward} {
+    global geo
+    lassign $nets drain gate source
+    lassign $toward to_drain to_gate to_source
+    set bbox [mos $name $device $x $y $anchor [dims $name]]
+    pin $source [spots $name 0 $to_source] [bar $name 0 $side] via2 $row
+    set y_drain [bar $name 1 [expr {-$side}]]
+    pin $drain [spots $name 1 $to_drain] $y_drain via2 $row
+    set y_gate [gate_bar $name [expr {-$side}]]
+    if {$gate eq $drain} {
+        set x [lindex [dict get $geo($name) gates] 0]
+        rect m2 [expr {$x - 40}] $y_drain [expr {$x + 40}] [expr {$y_gate - $side * 30}]
+        via1 $x $y_gate
+    } else {
+        pin $gate [spots $name gate $to_gate] $y_gate stack $row
+    }
+    return $bbox
+}
+
+# nfets in a row from x, hanging from a p-tap strip whose top is at y, with a strip before,
+# between and after them and one under the row, all tied to the vss rail
+proc nfet_row {x y devices} {
+    set strips {}
+    set bottom $y
+    foreach {name nets toward} $devices {
+        lappend strips $x
+        set x [expr {$x + 182}]
+        lassign [fet $name sky130_fd_pr__nfet_01v8 $x [expr {$y - 182}] nw bottom -1 $nets $toward] x1 y1 x2 y2
+        set bottom [expr {min($bottom, $y1)}]
+        set x [expr {$x2 + 100}]
+    }
+    lappend strips $x
+    set left [lindex $strips 0]
+    set right [expr {$x + 82}]
+    set low [expr {$bottom - 182}]
+    tap p $left [expr {$y - 82}] $right $y
+    foreach strip $strips { tap p $strip $low [expr {$strip + 82}] $y }
+    strap p vss $left $right [expr {$low + 41}] bottom
+    return [list $left $low $right $y]
 }
 
 # tap strip 0.41 um across
@@ -207,7 +276,7 @@ proc strap {kind net x1 x2 y row} {
     pin $net [lreverse $places] $y stack $row
 }
 
-proc footprint {device dims finger} {
+proc footprint {device dims {finger {}}} {
     global geo
     set bbox [mos probe $device 0 0 sw $dims $finger]
     select cell probe
@@ -217,54 +286,52 @@ proc footprint {device dims finger} {
 }
 
 # common-centroid pair: the upper row runs abba.., the lower row its complement, so each side
-# has one unit in every column; dummies all round, a tap ring and a strip between the rows
+# has one unit in every column; a dummy finger ends each row, and a tap ring, a strip between
+# the rows and, from four columns on, a strip down the middle keep every finger near a tap.
+# The six stubs of a column run on the six strips of a five-finger unit, two of them on gate bars.
 proc pair {tag x0 y0 dims sides well} {
     set device sky130_fd_pr__pfet_01v8_lvt
     set count [llength [dict get [lindex $sides 0] names]]
     set nf [size $dims nf]
     set finger [expr {double([size $dims w]) / $nf}]
     set gap 100
-
+    set dummy [dict replace $dims nf 1]
     lassign [footprint $device $dims $finger] unit_w unit_h
-    set side_w [lindex [footprint $device [dict replace $dims nf 2] $finger] 0]
-    set dummy_h [lindex [footprint $device $dims 2] 1]
+    set dummy_w [lindex [footprint $device $dummy $finger] 0]
+    set middle [expr {$count >= 4 ? $count / 2 : -1}]
 
-    # columns and rows
-    set xcols [list [expr {$x0 + 82 + $gap}]]
-    set x [expr {[lindex $xcols 0] + $side_w + $gap}]
+    # columns, a dummy at each end
+    set x [expr {$x0 + 82 + $gap}]
+    set xcols [list $x]
+    set x [expr {$x + $dummy_w + $gap}]
+    set split {}
     for {set c 0} {$c < $count} {incr c} {
+        if {$c == $middle} {
+            set split $x
+            set x [expr {$x + 82 + $gap}]
+        }
         lappend xcols $x
         set x [expr {$x + $unit_w + $gap}]
     }
     lappend xcols $x
-    set x2 [expr {$x + $side_w + $gap + 82}]
+    set x2 [expr {$x + $dummy_w + $gap + 82}]
     set last [expr {[llength $xcols] - 1}]
-    set yrow0 [expr {$y0 + 82 + $gap}]
-    set yrow1 [expr {$yrow0 + $dummy_h + 2 * $gap}]
-    set yrow2 [expr {$yrow1 + $unit_h + 500}]
-    set yrow3 [expr {$yrow2 + $unit_h + 2 * $gap}]
-    set y2 [expr {$yrow3 + $dummy_h + $gap + 82}]
+    set yrow1 [expr {$y0 + 82 + $gap}]
+    set yrow2 [expr {$yrow1 + $unit_h + 2 * $gap + 82}]
+    set y2 [expr {$yrow2 + $unit_h + $gap + 82}]
 
-    # well, ring and middle strip
+    # well, ring and strips
     ring n $x0 $y0 $x2 $y2
-    tap n $x0 [expr {$yrow2 - 291}] $x2 [expr {$yrow2 - 209}]
+    tap n $x0 [expr {$yrow2 - $gap - 82}] $x2 [expr {$yrow2 - $gap}]
+    if {$split ne {}} { tap n $split $y0 [expr {$split + 82}] $y2 }
     rect nwell [expr {$x0 - 40}] [expr {$y0 - 40}] [expr {$x2 + 40}] [expr {$y2 + 40}]
 
-    # dummy rows
-    foreach c [lsearch -all $xcols *] xc $xcols {
-        set d [dict replace $dims nf [expr {($c == 0 || $c == $last) ? 2 : $nf}]]
-        mos ${tag}_db$c $device $xc $yrow0 sw $d 2
-        rect m1 [expr {$xc + 40}] [expr {$y0 + 40}] [expr {$xc + 200}] [comb ${tag}_db$c -1]
-        mos ${tag}_dt$c $device $xc $yrow3 sw $d 2
-        rect m1 [expr {$xc + 40}] [expr {$y2 - 40}] [expr {$xc + 200}] [comb ${tag}_dt$c 1]
-    }
-
-    # dummy columns
+    # end dummies, tied to the ring
     foreach yr [list $yrow1 $yrow2] r {1 2} {
         foreach c [list 0 $last] xr [list [expr {$x0 + 40}] [expr {$x2 - 40}]] {
-            set xc [expr {[lindex $xcols $c] + $side_w / 2}]
-            mos ${tag}_dc$r$c $device [lindex $xcols $c] $yr sw [dict replace $dims nf 2] $finger
-            set yc [comb ${tag}_dc$r$c -1]
+            set xc [expr {[lindex $xcols $c] + $dummy_w / 2}]
+            mos ${tag}_d$r$c $device [lindex $xcols $c] $yr sw $dummy $finger
+            set yc [comb ${tag}_d$r$c -1]
             rect m1 $xr $yc $xc [expr {$yc + 60}]
         }
     }
@@ -273,29 +340,29 @@ proc pair {tag x0 y0 dims sides well} {
     set used {0 0}
     for {set c 0} {$c < $count} {incr c} {
         set upper [expr {($c % 4 == 0 || $c % 4 == 3) ? 0 : 1}]
-        foreach r {0 1} yr [list $yrow2 $yrow1] {
+        foreach r {0 1} yr [list $yrow2 $yrow1] toward {{-1 -0.2 1} {0.6 0.2 -0.6}} {
             set which [expr {$r == 0 ? $upper : 1 - $upper}]
             set s [lindex $sides $which]
             set name [lindex [dict get $s names] [lindex $used $which]]
             lset used $which [expr {[lindex $used $which] + 1}]
             mos $name $device [lindex $xcols [expr {$c + 1}]] $yr sw $dims
-            set k [expr {$nf / 2 - 3 + 3 * $r}]
-            pin [dict get $s s] [taps $name $k] [bar $name 0 1] via2 top
-            pin [dict get $s d] [taps $name [expr {$k + 1}]] [bar $name 1 -1] via2 top
-            pin [dict get $s g] [taps $name [expr {$k + 2}]] [gate_bar $name -1] stack top
+            lassign $toward to_drain to_gate to_source
+            pin [dict get $s s] [spots $name 0 $to_source] [bar $name 0 1] via2 top
+            pin [dict get $s d] [spots $name 1 $to_drain] [bar $name 1 -1] via2 top
+            pin [dict get $s g] [spots $name gate $to_gate] [gate_bar $name -1] stack top
         }
     }
 
-    # well ties under the dummy columns
+    # well ties on the ring under the dummies
     foreach c [list 0 $last] {
-        set xc [expr {[lindex $xcols $c] + $side_w / 2}]
+        set xc [expr {[lindex $xcols $c] + $dummy_w / 2}]
         pin $well [list $xc [expr {$xc - 180}] [expr {$xc + 180}]] [expr {$y0 + 41}] stack top
     }
     return [list $x0 $y0 $x2 $y2]
 }
 
 # resistor units side by side in one generator cell, each with its {top bottom} nets;
-# a narrow head takes two stubs side by side, a wide one has five places across
+# a narrow head takes two stubs side by side, a wide one has nine places across
 proc resistors {name device x y anchor dims nets row} {
     set count [llength $nets]
     lassign [place $name $device $x $y $anchor l [size $dims l] nx $count guard 0] x1 y1 x2 y2
@@ -304,7 +371,7 @@ proc resistors {name device x y anchor dims nets row} {
     set pitch [expr {[um [size $dims w]] + 96}]
     set head [expr {[um [size $dims l]] / 2 + 200}]
     set half [expr {[um [size $dims w]] / 2 - 100}]
-    set steps [expr {$half < 180 ? {-90 90} : [lmap k {-2 -1 0 1 2} { expr {$k * $half / 2} }]}]
+    set steps [expr {$half < 180 ? {-90 90} : [lmap k {-4 -3 -2 -1 0 1 2 3 4} { expr {$k * $half / 4} }]}]
     foreach ends $nets i [lsearch -all $nets *] {
         set xc [expr {$cx + round(($i - ($count - 1) / 2.0) * $pitch)}]
         set places [lmap step $steps { expr {$xc + $step} }]
@@ -314,85 +381,114 @@ proc resistors {name device x y anchor dims nets row} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# narrow resistor turned on its side
-proc flat {name dims x y nets} {
-    lassign [place $name sky130_fd_pr__res_high_po_1p41 $x $y nw l [size $dims l] guard 0 turn 90] x1 y1 x2 y2
-    set cx [expr {($x1 + $x2) / 2}]
-    set head [expr {[um [size $dims l]] / 2 + 200}]
-    foreach net $nets side {-1 1} {
-        set xh [expr {$cx + $side * $head}]
-        pin $net [list $xh [expr {$xh - 150}] [expr {$xh + 150}]] [expr {($y1 + $y2) / 2}] stack bottom
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
+# vertical tap strips {x y} that run from y up to the vdd rail, drawn once the rail is placed
+set rail_taps {}
 
-proc transistors {row device y anchor side list} {
-    global x gap
-    foreach {name nets} $list {
-        lassign $nets drain gate source kd kg ks
-        set dims [uplevel #0 set [expr {[info exists ::$name] ? $name : [string range $name 0 end-1]}]]
-        lassign [mos $name $device $x $y $anchor $dims] x1 y1 x2 y2
-        pin $source [taps $name $ks] [bar $name 0 $side] via2 $row
-        pin $drain [taps $name $kd] [bar $name 1 [expr {-$side}]] via2 $row
-        pin $gate [taps $name $kg] [gate_bar $name [expr {-$side}]] stack $row
-        set x [expr {$x2 + $gap}]
-    }
-}
+# n-well spans {x1 x2 y1} that run up to the vdd rail
+set vdd_wells {}
 
 cellname create pelreadout_preamp
 load pelreadout_preamp
 
-# the top row stands on the channel and the bottom row hangs under it
+# the top row stands on the channel and the bottom row hangs under it; nothing under the pairs
+# uses their nets, since their stubs fill the channel down to their tracks
 set gap 200
-set bottom_row_top 6800
+set bottom_row_top 20000
 set top_row_bottom [expr {$bottom_row_top + 1200 + 160 * [llength $tracks]}]
-set vdd_wells {}
 
-# bias and tails, one well at vdd
-set x 240
-set well_left [expr {$x - 40}]
-transistors top sky130_fd_pr__pfet_01v8 $top_row_bottom sw 1 \
-    {xmpb {ib ib vdd 0 0 1} xmpn {vbn ib vdd 1 2 3} xmpc {vcas ib vdd 0 1 1}}
-check_order $tail_order [once [concat [instances xmt1] [instances xmt2] [instances xmt3] [instances xmt4]]]
-foreach name $tail_order {
-    transistors top sky130_fd_pr__pfet_01v8 $top_row_bottom sw 1 [list $name [list s[string index $name 3] ib vdd 1 2 3]]
-    set tails_top [lindex [dict get $geo($name) bbox] 3]
-}
-lappend vdd_wells [list $well_left [expr {$x - $gap + 40}]]
-
-# input pair and feedback pair
+# input pair and feedback pair, each in a well of its own
 set sides [list [dict create names [instances xm1] d sum_p g inp s s1] [dict create names [instances xm2] d sum_n g inn s s2]]
-lassign [pair in [expr {$x - $gap + 520}] $top_row_bottom $xm1 $sides w1] x1 y1 x2 y2
-set top_height [expr {$y2 - $y1}]
+lassign [pair in 240 $top_row_bottom $xm1 $sides w1] x1 y1 x2 y2
 set sides [list [dict create names [instances xm3] d sum_n g fbo s s3] [dict create names [instances xm4] d sum_p g fbr s s4]]
-lassign [pair fb [expr {$x2 + 480}] $top_row_bottom $xm3 $sides w2] x1 y1 x2 y2
+lassign [pair fb [expr {$x2 + 400}] $top_row_bottom $xm3 $sides w2] x1 y1 x2 y2
 
-# mirror degeneration, then the mirror and output device in a well at vdd
-set x [expr {$x2 + 480}]
-foreach name {xrld xrlh} net {yd yh} {
-    lassign [resistors $name sky130_fd_pr__res_high_po_1p41 $x $top_row_bottom sw $xrl [list [list vdd $net]] top] x1 y1 x2 y2
-    set x [expr {$x2 + 400}]
+# the chopper room beside the feedback gates, then the tails in three rows of two in a well at
+# vdd, with taps round and between them; the stubs of a column keep their places in every row,
+# so vdd and ib stubs are shared
+check_order $tail_order [once [concat [instances xmt1] [instances xmt2] [instances xmt3] [instances xmt4]]]
+set tail_w 0
+set tail_h 0
+foreach name [concat {*}$tail_order] {
+    lassign [footprint sky130_fd_pr__pfet_01v8 [dims $name]] w h
+    set tail_w [expr {max($tail_w, $w)}]
+    set tail_h [expr {max($tail_h, $h)}]
 }
-set x [expr {$x + 80}]
-set well_left [expr {$x - 40}]
-transistors top sky130_fd_pr__pfet_01v8_lvt $top_row_bottom sw 1 \
-    {xmld {d d yd 2 4 6} xmlh {h d yh 2 4 6} xm6 {out h vdd 3 5 7}}
-lappend vdd_wells [list $well_left [expr {$x - $gap + 40}]]
+set x [expr {$x2 + 400 + [um $chopper_room]}]
+set columns [list [expr {$x + 182}] [expr {$x + 182 + $tail_w + 282}]]
+set tails_right [expr {[lindex $columns 1] + $tail_w + 100}]
+foreach strip [list $x [expr {[lindex $columns 1] - 182}] $tails_right] {
+    lappend rail_taps [list $strip [expr {$top_row_bottom - 211}]]
+}
+tap n $x [expr {$top_row_bottom - 211}] [expr {$tails_right + 82}] [expr {$top_row_bottom - 129}]
+set y $top_row_bottom
+foreach row [lreverse $tail_order] drain_toward {0.333 -0.333 -0.833} {
+    foreach name $row xc $columns {
+        fet $name sky130_fd_pr__pfet_01v8 $xc $y sw top 1 [list s[string index $name 3] ib vdd] \
+            [list $drain_toward 0 0.833]
+    }
+    set y [expr {$y + $tail_h + 100}]
+    tap n $x $y [expr {$tails_right + 82}] [expr {$y + 82}]
+    set y [expr {$y + 182}]
+}
+lappend vdd_wells [list [expr {$x - 40}] [expr {$tails_right + 122}] [expr {$top_row_bottom - 340}]]
 
 # output dividers, interleaved so that both ratios see one gradient
+set x [expr {$tails_right + 122 + 400}]
 check_order $rd_order {o1 1 r1 1 o2 1 r2 1}
 set nets [lmap unit $rd_order { dict get {d {vss vss} o1 {sense fbo} r1 {vref fbr} o2 {fbo vss} r2 {fbr vss}} $unit }]
-lassign [resistors xrd sky130_fd_pr__res_high_po_5p73 [expr {$x - $gap + 480}] $top_row_bottom sw $xrd $nets top] x1 y1 x2 y2
+lassign [resistors xrd sky130_fd_pr__res_high_po_5p73 $x $top_row_bottom sw $xrd $nets top] x1 y1 x2 y2
+set right_edge [expr {$x2 + 400}]
 
-# zero-nulling resistor
-lassign [resistors xrz sky130_fd_pr__res_high_po_1p41 [expr {$x2 + 400}] $top_row_bottom sw $xrz {{h cz}} top] x1 y1 x2 y2
+# bias, mirror and output devices in a well at vdd over the dividers
+set x $x1
+set y [expr {$y2 + 600}]
+set well_left [expr {$x - 40}]
+set well_top $y
+lappend rail_taps [list $x [expr {$y - 211}]]
+set x [expr {$x + 182}]
+foreach {name device nets toward} {
+    xmpn sky130_fd_pr__pfet_01v8 {vbn ib vdd} {-1 0 1}
+    xmpb sky130_fd_pr__pfet_01v8 {ib ib vdd} {-1 0 1}
+    xmpc sky130_fd_pr__pfet_01v8 {vcas ib vdd} {-1 0 1}
+    xmld sky130_fd_pr__pfet_01v8_lvt {d d yd} {1 0 -0.5}
+    xmlh sky130_fd_pr__pfet_01v8_lvt {h d yh} {1 -0.2 -0.6}
+    xm6 sky130_fd_pr__pfet_01v8_lvt {out h vdd} {0.5 -0.5 1}
+} {
+    lassign [fet $name $device $x $y sw top 1 $nets $toward] x1 y1 x2 y2
+    set x [expr {$x2 + $gap}]
+    set well_top [expr {max($well_top, $y2)}]
+}
+set x [expr {$x - $gap + 100}]
+lappend rail_taps [list $x [expr {$y - 211}]]
+tap n [expr {$well_left + 40}] [expr {$y - 211}] [expr {$x + 82}] [expr {$y - 129}]
+tap n [expr {$well_left + 40}] [expr {$well_top + 100}] [expr {$x + 82}] [expr {$well_top + 182}]
+lappend vdd_wells [list $well_left [expr {$x + 122}] [expr {$y - 340}]]
+
+# mirror degeneration and zero-nulling resistor beside the well
+set x [expr {$x + 122 + 400}]
+foreach name {xrld xrlh xrz} dims [list $xrl $xrl $xrz] nets {{vdd yd} {vdd yh} {h cz}} {
+    lassign [resistors $name sky130_fd_pr__res_high_po_1p41 $x $y sw $dims [list $nets] top] x1 y1 x2 y2
+    set x [expr {$x2 + 400}]
+}
+set right_edge [expr {max($right_edge, $x)}]
+
+# sink resistors, the output sink's resistor and the bias resistors, over the compensation capacitor
+set x 240
+set lowest $bottom_row_top
+check_order $rs_order [list p [expr {[size $xrs count] / 2}] n [expr {[size $xrs count] / 2}]]
+set nets [lmap unit $rs_order { dict get {d {vss vss} p {rsp vss} n {rsn vss}} $unit }]
+foreach name {xrs xr7 xrnb xrcb} device {5p73 5p73 1p41 1p41} nets [list $nets {{r7 vss}} {{rnb vss}} {{ycas vss}}] {
+    lassign [resistors $name sky130_fd_pr__res_high_po_$device $x $bottom_row_top nw [set $name] $nets inner] x1 y1 x2 y2
+    set x [expr {$x2 + 400}]
+    set lowest [expr {min($lowest, $y1)}]
+}
 
 # compensation capacitor as four units, since the generator stops at 30 um a side; the top
-# plates are joined in m4 above, the bottom plates below, with the vias to m3 well clear of
-# the MiM edge
+# plates are joined in m4 above, the bottom plates below and brought up its right side, with
+# the vias to m3 well clear of the MiM edge
 set unit_w [expr {[size $xcc w] / 2.0}]
 set unit_l [expr {[size $xcc l] / 2.0}]
-lassign [place xcc sky130_fd_pr__cap_mim_m3_1 [expr {$x2 + 1000}] [expr {$top_row_bottom + 600}] sw \
+lassign [place xcc sky130_fd_pr__cap_mim_m3_1 240 [expr {$lowest - 1000}] nw \
     w $unit_w l $unit_l nx 2 ny 2] x1 y1 x2 y2
 set ccx [expr {($x1 + $x2) / 2}]
 set ccy [expr {($y1 + $y2) / 2}]
@@ -404,57 +500,30 @@ set bottoms [lmap xp $plates { expr {$xp + [um [expr {$unit_w / 2 + 1.4}]]} }]
 set top_bar [expr {$ccy + $span + 80}]
 set bottom_bar [expr {$ccy - $span - 80}]
 foreach xp $plates {
-    rect m4 [expr {$xp - 52}] [expr {$ccy + $span}] [expr {$xp + 52}] [expr {$top_bar + 100}]
+    rect m4 [expr {$xp - 52}] [expr {$ccy + $span}] [expr {$xp + 52}] [expr {$top_bar + 320}]
 }
 foreach xb $bottoms {
-    rect m4 [expr {$xb - 52}] [expr {$ccy - $span}] [expr {$xb + 52}] [expr {$bottom_bar - 320}]
+    rect m4 [expr {$xb - 52}] [expr {$ccy - $span}] [expr {$xb + 52}] [expr {$bottom_bar - 100}]
 }
-set cz_x [expr {$x1 - 350}]
-rect m4 [expr {$cz_x - 50}] $top_bar [lindex $plates end] [expr {$top_bar + 100}]
-rect m4 [expr {$cz_x - 50}] [expr {$bottom_bar - 320}] [expr {$cz_x + 50}] [expr {$top_bar + 100}]
-rect m4 [expr {[lindex $bottoms 0] - 52}] [expr {$bottom_bar - 320}] [expr {[lindex $bottoms end] + 52}] $bottom_bar
-pin cz [list $cz_x] [expr {$bottom_bar - 240}] via3 top
-set xv [expr {([lindex $bottoms 0] + [lindex $bottoms end]) / 2}]
-pin out [list $xv [expr {$xv - 400}] [expr {$xv + 400}]] [expr {$bottom_bar - 240}] via3 top
-set right_edge [expr {$x2 + 400}]
+set out_x [expr {max($x2 + 350, $x - 200)}]
+rect m4 [expr {[lindex $plates 0] - 52}] $top_bar [expr {[lindex $plates end] + 52}] [expr {$top_bar + 320}]
+rect m4 [expr {[lindex $bottoms 0] - 52}] [expr {$bottom_bar - 100}] [expr {$out_x + 50}] $bottom_bar
+rect m4 [expr {$out_x - 50}] [expr {$bottom_bar - 100}] [expr {$out_x + 50}] [expr {$top_bar + 320}]
+set xv [expr {([lindex $plates 0] + [lindex $plates end]) / 2}]
+pin cz [list $xv [expr {$xv - 400}] [expr {$xv + 400}] [lindex $plates 0] [lindex $plates end]] [expr {$top_bar + 240}] m4 inner
+pin out [list $out_x] [expr {$top_bar + 240}] m4 inner
+set blocked [list out [expr {$x1 - 100}] [expr {$bottom_bar - 100}] [expr {$out_x + 50}] $y2 \
+    cz [expr {[lindex $plates 0] - 52}] $y2 [expr {[lindex $plates end] + 52}] [expr {$top_bar + 320}] \
+    out [expr {$out_x - 50}] $y2 [expr {$out_x + 50}] [expr {$top_bar + 320}]]
 
-# sink resistors and the output sink's resistor
-set x 240
-check_order $rs_order [list p [expr {[size $xrs count] / 2}] n [expr {[size $xrs count] / 2}]]
-set nets [lmap unit $rs_order { dict get {d {vss vss} p {rsp vss} n {rsn vss}} $unit }]
-lassign [resistors xrs sky130_fd_pr__res_high_po_5p73 $x $bottom_row_top nw $xrs $nets bottom] x1 y1 x2 y2
-lassign [resistors xr7 sky130_fd_pr__res_high_po_5p73 [expr {$x2 + 400}] $bottom_row_top nw $xr7 {{r7 vss}} bottom] x1 y1 x2 y2
-
-# output sink, bias sinks and cascodes
-set x [expr {$x2 + 400}]
-transistors bottom sky130_fd_pr__nfet_01v8 $bottom_row_top nw -1 \
-    {xm7 {out vbn r7 4 6 8} xmnb {vbn vbn rnb 1 2 3} xmcb {vcas vcas ycas 0 1 1}
-     xmcp {h vcas sum_p 2 4 6} xmcn {d vcas sum_n 2 4 6}}
-
-# summing-node sinks, common centroid in two rows
-set x [expr {$x + 200}]
-set sinks_left $x
-set y $bottom_row_top
-check_order $sink_order [once [concat [instances xmsp] [instances xmsn]]]
-foreach row $sink_order k {4 16} {
-    set xs $x
-    foreach name $row {
-        set side [string index $name 3]
-        lassign [mos $name sky130_fd_pr__nfet_01v8 $xs $y nw [set xms$side]] x1 y1 x2 y2
-        pin sum_$side [taps $name $k] [bar $name 1 1] via2 bottom
-        pin rs$side [taps $name [expr {$k + 2}]] [bar $name 0 -1] via2 bottom
-        pin vbn [taps $name [expr {$k + 4}]] [gate_bar $name 1] stack bottom
-        set xs [expr {$x2 + $gap}]
-    }
-    set sinks_right $x2
-    set sinks_bottom $y1
-    set y [expr {$y1 - $gap}]
-}
-
-# bias resistors flat under the sinks
-lassign [flat xrca $xrca $x [expr {$sinks_bottom - 600}] {vref ycas}] x1 y1 x2 y2
-lassign [flat xrnb $xrnb [expr {$x + 800}] [expr {$y1 - 300}] {rnb vss}] x1 y1 x2 y2
-flat xrcb $xrcb [expr {$x2 + 600}] $y2 {ycas vss}
+# output sink and bias sinks, and a bias resistor standing beside them
+set x [expr {max($x, $out_x + 450)}]
+lassign [nfet_row $x [expr {$bottom_row_top - 400}] {
+    xm7 {out vbn r7} {-0.6 0.3 0}
+    xmnb {vbn vbn rnb} {-1 0 1}
+    xmcb {vcas vcas ycas} {-1 0 1}
+}] x1 y1 x2 y2
+lassign [resistors xrca sky130_fd_pr__res_high_po_1p41 [expr {$x2 + 400}] $bottom_row_top nw $xrca {{vref ycas}} inner] x1 y1 x2 y2
 
 # r1 and r2 interdigitated from one unit
 if {[dict remove $xr1 count] ne [dict remove $xr2 count]} { error "r1 and r2 must share one unit" }
@@ -462,91 +531,145 @@ set half1 [expr {[size $xr1 count] / 2}]
 set half2 [expr {[size $xr2 count] / 2}]
 check_order $r12_order [list p $half1 q $half1 s $half2 t $half2]
 set nets [lmap unit $r12_order { dict get {d {vss vss} p {s1 w1} q {w1 s2} s {s3 w2} t {w2 s4}} $unit }]
-lassign [resistors xr12 sky130_fd_pr__res_high_po_5p73 [expr {$sinks_right + 600}] $bottom_row_top nw $xr1 $nets bottom] x1 y1 x2 y2
-set right_edge [expr {max($right_edge, $x2 + 400)}]
+lassign [resistors xr12 sky130_fd_pr__res_high_po_5p73 [expr {$x2 + 400}] $bottom_row_top nw $xr1 $nets inner] x1 y1 x2 y2
+set r12_right $x2
 
-# taps within the 15 um latch-up reach of every device
-set well [lindex $vdd_wells 0]
-strap n vdd [expr {[lindex $well 0] + 40}] [expr {[lindex $well 1] - 40}] [expr {$tails_top + 170}] top
-strap p vss 40 [expr {$right_edge - 40}] [expr {$bottom_row_top + 259}] bottom
-strap p vss $sinks_left $sinks_right [expr {$sinks_bottom - 259}] bottom
+# summing-node sinks in one interleaved row under them
+check_order $sink_order [once [concat [instances xmsp] [instances xmsn]]]
+set devices {}
+foreach name $sink_order {
+    set side [string index $name 3]
+    lappend devices $name [list sum_$side vbn rs$side] {-0.6 0.3 0}
+}
+set y [expr {$y1 - 400}]
+lassign [nfet_row $x1 $y $devices] x1 y1 x2 y2
+
+# the chopper room beside the summing nodes, then the fold cascodes
+set x [expr {$x2 + 400 + [um $chopper_room]}]
+lassign [nfet_row $x $y {
+    xmcp {h vcas sum_p} {-1 0.5 0}
+    xmcn {d vcas sum_n} {-1 0.5 0}
+}] x1 y1 x2 y2
+set right_edge [expr {max($right_edge, $x2 + 600, $r12_right + 400)}]
 
 # rails over their tap strips, and the vdd wells up to theirs
-set lowest $bottom_row_top
-foreach name [concat [array names geo] {xrs xr7 xr12 xrca xrnb xrcb}] {
-    select cell $name
-    set lowest [expr {min($lowest, [lindex [box values] 1])}]
-}
+select top cell
+lassign [box values] left lowest right highest
 select clear
 set vss_rail [expr {$lowest - 600}]
-set vdd_rail [expr {max($top_row_bottom + $top_height, $top_bar + 100) + 400}]
+set vdd_rail [expr {$highest + 400}]
 rect m2 0 $vss_rail $right_edge [expr {$vss_rail + 200}]
 rect m2 0 $vdd_rail $right_edge [expr {$vdd_rail + 200}]
 tap p 40 [expr {$vss_rail + 59}] [expr {$right_edge - 40}] [expr {$vss_rail + 141}]
 rect via1 100 [expr {$vss_rail + 74}] [expr {$right_edge - 100}] [expr {$vss_rail + 126}]
 foreach well $vdd_wells {
-    lassign $well x1 x2
-    rect nwell $x1 [expr {$top_row_bottom - 340}] $x2 [expr {$vdd_rail + 181}]
-    strap n vdd [expr {$x1 + 40}] [expr {$x2 - 40}] [expr {$top_row_bottom - 170}] top
+    lassign $well x1 x2 y1
+    rect nwell $x1 $y1 $x2 [expr {$vdd_rail + 181}]
     tap n [expr {$x1 + 40}] [expr {$vdd_rail + 59}] [expr {$x2 - 40}] [expr {$vdd_rail + 141}]
     rect via1 [expr {$x1 + 100}] [expr {$vdd_rail + 74}] [expr {$x2 - 100}] [expr {$vdd_rail + 126}]
 }
+foreach strip $rail_taps {
+    lassign $strip x y
+    tap n $x $y [expr {$x + 82}] [expr {$vdd_rail + 141}]
+}
 
-# the vss track meets its rail past the right end
+# the vss tracks meet their rail past the right end; a net's first track serves the top row
+# and its last the others
 set track_y [dict create]
 foreach net $tracks i [lsearch -all $tracks *] {
-    dict set track_y $net [expr {$top_row_bottom - 640 - 160 * $i}]
+    dict lappend track_y $net [expr {$top_row_bottom - 640 - 160 * $i}]
 }
-set link [expr {$right_edge - 300}]
-rect m3 [expr {$link - 60}] [expr {$vss_rail + 40}] [expr {$link + 60}] [expr {[dict get $track_y vss] + 60}]
-via2 $link [expr {$vss_rail + 100}]
-via2 $link [dict get $track_y vss]
-set stubs [list [list vss $link [expr {$vss_rail + 40}] [expr {[dict get $track_y vss] + 60}]]]
-dict lappend stub_x vss $link
+set stubs(m3) {}
+set stubs(m4) {}
 
-# a stub stays 0.3 um from any other net's; one net's stubs may only lie on one line
-proc clear {net x low high} {
-    global stubs
-    foreach stub $stubs {
+# a stub stays 0.3 um from any other net's on its layer, and an m4 stub off the capacitor's
+# plates; one net's stubs may only lie on one line
+proc clear {layer net x low high} {
+    global stubs blocked
+    foreach stub $stubs($layer) {
         lassign $stub other xo lo hi
         set apart [expr {abs($x - $xo)}]
         if {$apart >= 180 || $low >= $hi + 60 || $lo >= $high + 60} continue
         if {$other ne $net || $apart > 0} { return 0 }
     }
+    if {$layer eq "m4"} {
+        foreach {other x1 y1 x2 y2} $blocked {
+            if {$other ne $net && $x > $x1 - 180 && $x < $x2 + 180 && $low < $y2 && $high > $y1} { return 0 }
+        }
+    }
     return 1
 }
 
-# stubs, pins with the fewest places first
+# m4 stub from y to target, landing on m2 through via3 and via2
+proc drop {net x y target} {
+    global stubs
+    set low [expr {min($y, $target) - 60}]
+    set high [expr {max($y, $target) + 60}]
+    rect m4 [expr {$x - 60}] $low [expr {$x + 60}] $high
+    rect m3 [expr {$x - 60}] [expr {$target - 60}] [expr {$x + 60}] [expr {$target + 60}]
+    via3 $x $target
+    via2 $x $target
+    lappend stubs(m4) [list $net $x $low $high]
+    lappend stubs(m3) [list $net $x [expr {$target - 60}] [expr {$target + 60}]]
+}
+
+set link [expr {$right_edge - 300}]
+drop vss $link [expr {$vss_rail + 100}] [lindex [dict get $track_y vss] 0]
+foreach y [concat [expr {$vss_rail + 100}] [lrange [dict get $track_y vss] 1 end]] {
+    rect m3 [expr {$link - 60}] [expr {$y - 60}] [expr {$link + 60}] [expr {$y + 60}]
+    via3 $link $y
+    via2 $link $y
+}
+foreach y [dict get $track_y vss] { dict lappend track_x $y $link }
+
+# stubs, the top row's first, each row's pins with the fewest places first
 set clashes 0
-foreach p [lsort -integer -index 5 $pins] {
+set top [lsort -integer -index 5 [lsearch -all -inline -index 4 $pins top]]
+set rest [lsort -integer -index 5 [lsearch -all -inline -not -index 4 $pins top]]
+foreach p [concat $top $rest] {
     lassign $p net places y kind row
-    if {$net eq "vdd"} {
+    if {$net eq "vdd" && $row eq "top"} {
         set target [expr {$vdd_rail + 100}]
     } elseif {$net eq "vss" && $row eq "bottom"} {
         set target [expr {$vss_rail + 100}]
+    } elseif {$row eq "top"} {
+        set target [lindex [dict get $track_y $net] 0]
     } else {
-        set target [dict get $track_y $net]
+        set target [lindex [dict get $track_y $net] end]
     }
     set low [expr {min($y, $target) - 60}]
     set high [expr {max($y, $target) + 60}]
+    set layer [expr {$row eq "top" ? "m3" : "m4"}]
     set x {}
     foreach place $places {
-        if {[clear $net $place $low $high]} { set x $place; break }
+        if {![clear $layer $net $place $low $high]} continue
+        if {$layer eq "m4" && ![clear m3 $net $place [expr {$target - 60}] [expr {$target + 60}]]} continue
+        set x $place
+        break
     }
     if {$x eq {}} {
         puts "no clear stub for $net from $places at $y"
         incr clashes
         set x [lindex $places 0]
     }
-    $kind $x $y
-    rect m3 [expr {$x - 60}] $low [expr {$x + 60}] $high
-    via2 $x $target
-    lappend stubs [list $net $x $low $high]
-    dict lappend stub_x $net $x
+    if {$layer eq "m3"} {
+        $kind $x $y
+        rect m3 [expr {$x - 60}] $low [expr {$x + 60}] $high
+        via2 $x $target
+        lappend stubs(m3) [list $net $x $low $high]
+    } else {
+        if {$kind ne "m4"} {
+            $kind $x $y
+            rect m3 [expr {$x - 60}] [expr {$y - 60}] [expr {$x + 60}] [expr {$y + 60}]
+            via3 $x $y
+        }
+        drop $net $x $y $target
+    }
+    dict lappend track_x $target $x
 }
-foreach net $tracks {
-    set xs [lsort -integer [dict get $stub_x $net]]
-    set y [dict get $track_y $net]
+dict for {y xs} $track_x {
+    if {$y > $vdd_rail - 500 || $y < $vss_rail + 500} continue
+    set xs [lsort -integer $xs]
     rect m2 [expr {[lindex $xs 0] - 200}] [expr {$y - 40}] [expr {[lindex $xs end] + 200}] [expr {$y + 40}]
 }
 
@@ -556,8 +679,8 @@ foreach net $ports {
         vdd { set x 400; set y [expr {$vdd_rail + 100}] }
         vss { set x 400; set y [expr {$vss_rail + 100}] }
         default {
-            set x [expr {[lindex [lsort -integer [dict get $stub_x $net]] 0] - 100}]
-            set y [dict get $track_y $net]
+            set y [lindex [dict get $track_y $net] 0]
+            set x [expr {[lindex [lsort -integer [dict get $track_x $y]] 0] - 100}]
         }
     }
     box values [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
@@ -566,6 +689,8 @@ foreach net $ports {
 }
 
 select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "outline: %.2f by %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
 drc check
 drc catchup
 set errors [drc list count total]
