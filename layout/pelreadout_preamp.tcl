@@ -470,7 +470,7 @@ foreach name {xrld xrlh xrz} dims [list $xrl $xrl $xrz] nets {{vdd yd} {vdd yh} 
     lassign [resistors $name sky130_fd_pr__res_high_po_1p41 $x $y sw $dims [list $nets] top] x1 y1 x2 y2
     set x [expr {$x2 + 400}]
 }
-set right_edge [expr {max($right_edge, $x)}]
+set right_edge [expr {max($right_edge, $x + 200)}]
 
 # sink resistors, the output sink's resistor and the bias resistors, over the compensation capacitor
 set x 240
@@ -573,14 +573,13 @@ foreach strip $rail_taps {
     tap n $x $y [expr {$x + 82}] [expr {$vdd_rail + 141}]
 }
 
-# the vss tracks meet their rail past the right end; a net's first track serves the top row
-# and its last the others
+# tracks, a net's first serving the top row and its last the others; the vss tracks meet their
+# rail past the right end
 set track_y [dict create]
 foreach net $tracks i [lsearch -all $tracks *] {
     dict lappend track_y $net [expr {$top_row_bottom - 640 - 160 * $i}]
 }
-set stubs(m3) {}
-set stubs(m4) {}
+set link [expr {$right_edge - 300}]
 
 # a stub stays 0.3 um from any other net's on its layer, and an m4 stub off the capacitor's
 # plates; one net's stubs may only lie on one line
@@ -600,71 +599,98 @@ proc clear {layer net x low high} {
     return 1
 }
 
-# m4 stub from y to target, landing on m2 through via3 and via2
-proc drop {net x y target} {
-    global stubs
-    set low [expr {min($y, $target) - 60}]
-    set high [expr {max($y, $target) + 60}]
-    rect m4 [expr {$x - 60}] $low [expr {$x + 60}] $high
-    rect m3 [expr {$x - 60}] [expr {$target - 60}] [expr {$x + 60}] [expr {$target + 60}]
-    via3 $x $target
-    via2 $x $target
-    lappend stubs(m4) [list $net $x $low $high]
-    lappend stubs(m3) [list $net $x [expr {$target - 60}] [expr {$target + 60}]]
+# places every pin in the order given, each on the first of its places that is clear, and
+# returns the choices and the pins that found none
+proc route {order} {
+    global stubs track_y vdd_rail vss_rail link
+    set stubs(m3) {}
+    set stubs(m4) {}
+    foreach y [concat [expr {$vss_rail + 100}] [dict get $track_y vss]] {
+        lappend stubs(m3) [list vss $link [expr {$y - 60}] [expr {$y + 60}]]
+    }
+    lappend stubs(m4) [list vss $link [expr {$vss_rail + 40}] [expr {[lindex [dict get $track_y vss] 0] + 60}]]
+    set choices {}
+    set failed {}
+    foreach p $order {
+        lassign $p net places y kind row
+        if {$net eq "vdd" && $row eq "top"} {
+            set target [expr {$vdd_rail + 100}]
+        } elseif {$net eq "vss" && $row eq "bottom"} {
+            set target [expr {$vss_rail + 100}]
+        } elseif {$row eq "top"} {
+            set target [lindex [dict get $track_y $net] 0]
+        } else {
+            set target [lindex [dict get $track_y $net] end]
+        }
+        set low [expr {min($y, $target) - 60}]
+        set high [expr {max($y, $target) + 60}]
+        set layer [expr {$row eq "top" ? "m3" : "m4"}]
+        set x {}
+        foreach place $places {
+            if {![clear $layer $net $place $low $high]} continue
+            if {$layer eq "m4" && ![clear m3 $net $place [expr {$target - 60}] [expr {$target + 60}]]} continue
+            set x $place
+            break
+        }
+        if {$x eq {}} {
+            lappend failed $p
+            set x [lindex $places 0]
+        }
+        lappend stubs($layer) [list $net $x $low $high]
+        if {$layer eq "m4"} { lappend stubs(m3) [list $net $x [expr {$target - 60}] [expr {$target + 60}]] }
+        lappend choices [list $p $x $target $layer]
+    }
+    return [list $choices $failed]
 }
 
-set link [expr {$right_edge - 300}]
-drop vss $link [expr {$vss_rail + 100}] [lindex [dict get $track_y vss] 0]
-foreach y [concat [expr {$vss_rail + 100}] [lrange [dict get $track_y vss] 1 end]] {
+# stubs, the top row's first and each row's pins with the fewest places first; a pin that
+# found no place goes to the front of its row for another pass
+set top [lsort -integer -index 5 [lsearch -all -inline -index 4 $pins top]]
+set rest [lsort -integer -index 5 [lsearch -all -inline -not -index 4 $pins top]]
+for {set pass 0} {$pass < 10} {incr pass} {
+    lassign [route [concat $top $rest]] choices failed
+    if {$failed eq {}} break
+    foreach p $failed {
+        if {[lindex $p 4] eq "top"} {
+            set top [concat [list $p] [lsearch -all -inline -not -exact $top $p]]
+        } else {
+            set rest [concat [list $p] [lsearch -all -inline -not -exact $rest $p]]
+        }
+    }
+}
+foreach p $failed { puts "no clear stub for [lindex $p 0] from [lindex $p 1] at [lindex $p 2]" }
+set clashes [llength $failed]
+
+# the vss link from the rail to both vss tracks
+set top_vss [lindex [dict get $track_y vss] 0]
+rect m4 [expr {$link - 60}] [expr {$vss_rail + 40}] [expr {$link + 60}] [expr {$top_vss + 60}]
+foreach y [concat [expr {$vss_rail + 100}] [dict get $track_y vss]] {
     rect m3 [expr {$link - 60}] [expr {$y - 60}] [expr {$link + 60}] [expr {$y + 60}]
     via3 $link $y
     via2 $link $y
+    dict lappend track_x $y $link
 }
-foreach y [dict get $track_y vss] { dict lappend track_x $y $link }
 
-# stubs, the top row's first, each row's pins with the fewest places first
-set clashes 0
-set top [lsort -integer -index 5 [lsearch -all -inline -index 4 $pins top]]
-set rest [lsort -integer -index 5 [lsearch -all -inline -not -index 4 $pins top]]
-foreach p [concat $top $rest] {
+# the chosen stubs, an m4 one with via3 at both ends
+foreach choice $choices {
+    lassign $choice p x target layer
     lassign $p net places y kind row
-    if {$net eq "vdd" && $row eq "top"} {
-        set target [expr {$vdd_rail + 100}]
-    } elseif {$net eq "vss" && $row eq "bottom"} {
-        set target [expr {$vss_rail + 100}]
-    } elseif {$row eq "top"} {
-        set target [lindex [dict get $track_y $net] 0]
-    } else {
-        set target [lindex [dict get $track_y $net] end]
-    }
     set low [expr {min($y, $target) - 60}]
     set high [expr {max($y, $target) + 60}]
-    set layer [expr {$row eq "top" ? "m3" : "m4"}]
-    set x {}
-    foreach place $places {
-        if {![clear $layer $net $place $low $high]} continue
-        if {$layer eq "m4" && ![clear m3 $net $place [expr {$target - 60}] [expr {$target + 60}]]} continue
-        set x $place
-        break
-    }
-    if {$x eq {}} {
-        puts "no clear stub for $net from $places at $y"
-        incr clashes
-        set x [lindex $places 0]
-    }
     if {$layer eq "m3"} {
         $kind $x $y
         rect m3 [expr {$x - 60}] $low [expr {$x + 60}] $high
-        via2 $x $target
-        lappend stubs(m3) [list $net $x $low $high]
     } else {
         if {$kind ne "m4"} {
             $kind $x $y
             rect m3 [expr {$x - 60}] [expr {$y - 60}] [expr {$x + 60}] [expr {$y + 60}]
             via3 $x $y
         }
-        drop $net $x $y $target
+        rect m4 [expr {$x - 60}] $low [expr {$x + 60}] $high
+        rect m3 [expr {$x - 60}] [expr {$target - 60}] [expr {$x + 60}] [expr {$target + 60}]
+        via3 $x $target
     }
+    via2 $x $target
     dict lappend track_x $target $x
 }
 dict for {y xs} $track_x {
