@@ -981,11 +981,61 @@ rules, and matches its schematic in LVS, in a signoff configuration of its own
 benches simulate both from Magic's capacitance extraction, and every other block from its
 schematic with estimated wire loads.
 
-The preamp's input pair is a two by four common-centroid array with dummies all round, in an
-n-well of its own tied to the middle of R1, and the feedback pair a two by two array in its
-own well tied to the middle of R2. R1 and R2 are one interdigitated array of 14 units with
-dummy units at its ends, and the sink resistors, the dividers and the tails are each
-interleaved. The sinks form a two by two common-centroid array.
+The preamp is drawn in two rows of devices about one routing channel. The upper row holds the
+p-channel devices. The input pair is a two by four common-centroid array in an n-well of its
+own tied to the middle of R1, and the feedback pair a two by two array in its own well tied to
+the middle of R2. Each pair has a dummy finger at both ends of each row and is ringed by taps,
+with a tap strip between its rows and, in the input pair, one down the middle. The tails stand
+in three rows of two. The halves of each input tail sit crosswise in the outer rows, so that
+both share the centroid of the block, and the two feedback tails sit side by side in the
+middle row. The dividers are interleaved, with the bias, mirror and output devices in a well
+above them. The lower row holds the sink resistors and bias resistors over the
+compensation capacitor, the output sink and the bias sinks, and R1 and R2 as one row of 14
+units interdigitated with dummy units at its ends. Under R1 and R2 the four sinks stand in one
+interleaved row, followed by the fold cascodes.
+
+The pairs' stubs fill the channel down to their own tracks, so nothing that uses their nets
+lies under them and their tracks are the highest in the channel. The lower row's stubs run in
+metal 4 and cross the upper row's, in metal 3, only where they land on a track, and each row
+has a vss track of its own. Two areas are left free for the chopper switches of the chopped
+mode (architecture, section "Chopped preamp mode"): a strip 12 um wide over the full height of
+the upper row between the feedback pair and the tails, next to the feedback gates, and a
+strip 12 um wide between the sinks and the cascodes, next to the summing nodes and the
+cascodes' sources.
+
+Every finger is at least 12 um wide, which puts every transistor of the preamp in the kit's
+widest model bin (7 um and more per finger), and the schematic carries the drawing's finger
+counts and junction areas. The input and feedback pairs' units have five 40 um fingers, the
+tails six of 27 um, the sinks and the output sink 62.5 um fingers, and the bias reference
+one finger of 12 um. XMPN, which feeds the sink reference, has one 24 um finger, close to
+the tails', so that the sink and tail currents move alike against the reference and the fold
+current holds its value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Area
+     - 36,030 um2 (goal at most 40,000 um2)
+     - ``signoff run signoff/pelreadout_preamp.toml`` on commit 3f609b3
+   * - Outline
+     - 172.4 by 209.0 um, 1.21 to 1
+     - ``make layout`` on commit 3f609b3, from its log
+   * - Devices in Magic's extraction
+     - 200 (155 transistor fingers and 8 dummy fingers, 27 resistor units and 6 dummy
+       units, 4 capacitor units), against 769 in the drawing of commit 21150ce
+     - ``signoff extract signoff/pelreadout_preamp.toml pelreadout_preamp`` on commit
+       3f609b3
+   * - Input-referred noise of the preamp alone, worst corner
+     - 10.91 uV at ff_hot (at most 12 uV), extracted
+     - ``signoff run signoff/pelreadout_preamp.toml`` on commit 3f609b3
+   * - Analysis time of the channel transient at tt, preamp and trim DAC extracted
+     - 273 s, against 529 s with the drawing of commit 21150ce run beside it on the same
+       machine
+     - ``signoff sim signoff/pelreadout.toml channel --corner tt --samples 0`` on commit
+       16aa021, whose drawing equals that of 3f609b3
 
 .. image:: pelreadout_preamp_layout.png
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LAYERS = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 # cell and image width in pixels
-CELLS = {"pelreadout_preamp": 1600, "pelreadout_trimdac": 1400}
+CELLS = {"pelreadout_preamp": 500, "pelreadout_trimdac": 1400}
 
 
 def render(cell, width):
