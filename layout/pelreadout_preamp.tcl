@@ -644,18 +644,14 @@ proc route {order} {
 }
 
 # stubs, the top row's first and each row's pins with the fewest places first; a pin that
-# found no place goes to the front of its row for another pass
-set top [lsort -integer -index 5 [lsearch -all -inline -index 4 $pins top]]
-set rest [lsort -integer -index 5 [lsearch -all -inline -not -index 4 $pins top]]
+# found no place goes to the front for another pass, since a top row stub can block a landing
+set order [concat [lsort -integer -index 5 [lsearch -all -inline -index 4 $pins top]] \
+    [lsort -integer -index 5 [lsearch -all -inline -not -index 4 $pins top]]]
 for {set pass 0} {$pass < 10} {incr pass} {
-    lassign [route [concat $top $rest]] choices failed
+    lassign [route $order] choices failed
     if {$failed eq {}} break
     foreach p $failed {
-        if {[lindex $p 4] eq "top"} {
-            set top [concat [list $p] [lsearch -all -inline -not -exact $top $p]]
-        } else {
-            set rest [concat [list $p] [lsearch -all -inline -not -exact $rest $p]]
-        }
+        set order [concat [list $p] [lsearch -all -inline -not -exact $order $p]]
     }
 }
 foreach p $failed { puts "no clear stub for [lindex $p 0] from [lindex $p 1] at [lindex $p 2]" }
