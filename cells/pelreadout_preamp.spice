@@ -3,7 +3,7 @@
 * bias
 XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 10 uA reference at the tails' density
 * xmpn's one 48 um finger is near the tails' 27 um, so the sink and tail currents shift alike
-* against the 12 um reference and the fold current holds
+* against the 24 um reference and the fold current holds
 XMPN vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 20 uA into the sink reference
 XMNB vbn vbn rnb vss sky130_fd_pr__nfet_01v8 w=37.5 l=1.5 nf=1 ad=10.88 as=10.88 pd=75.58 ps=75.58 $ sink density, 0.53 uA/um, leaves 45 uA for the fold
 XRNB rnb vss vss sky130_fd_pr__res_high_po w=1.41 l=27 $ 6.5 kohm, 0.13 V at 20 uA like the sink resistors
@@ -43,9 +43,10 @@ XR1h w1 s2 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ unit
 * well bias
 * each well sits 0.3 V above the middle of its own degeneration resistor. The reverse bias raises
 * the lvt threshold so that the input pair keeps its drain-source voltage at fs, 85 C and vcm 0.2 V
-XMW1 nw1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 5 uA, enters the pair's sources as common mode
+* xmw1 and xmw2 are drawn as the two fingers of one cell about a shared source, half of it each
+XMW1 nw1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=1.74 pd=24.58 ps=12.29 $ 5 uA, enters the pair's sources as common mode
 XRW1 nw1 w1 vss sky130_fd_pr__res_high_po w=0.35 l=65 $ 60 kohm, 0.3 V
-XMW2 nw2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same bias, so both pairs keep one slope factor
+XMW2 nw2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=1.74 pd=24.58 ps=12.29 $ same bias, so both pairs keep one slope factor
 XRW2 nw2 w2 vss sky130_fd_pr__res_high_po w=0.35 l=65 $ 60 kohm
 
 * feedback dividers, k = 1/2

@@ -1,13 +1,14 @@
 # device sizes as in cells/pelreadout_preamp.spice, w the total width in um
-set xmpb {w 12 l 2 nf 1}
-set xmpn {w 24 l 2 nf 1}
+set xmpb {w 24 l 2 nf 1}
+set xmpn {w 48 l 2 nf 1}
 set xmnb {w 37.5 l 1.5 nf 1}
-set xmpc {w 12 l 2 nf 1}
+set xmpc {w 24 l 2 nf 1}
 set xmcb {w 17.8 l 2 nf 1}
-set xmt1 {w 162 l 2 nf 6 count 2}
-set xmt2 {w 162 l 2 nf 6 count 2}
-set xmt3 {w 162 l 2 nf 6}
-set xmt4 {w 162 l 2 nf 6}
+set xmw {w 12 l 2 nf 1}
+set xmt1 {w 324 l 2 nf 12 count 2}
+set xmt2 {w 324 l 2 nf 12 count 2}
+set xmt3 {w 324 l 2 nf 12}
+set xmt4 {w 324 l 2 nf 12}
 set xm1 {w 200 l 1 nf 5 count 4}
 set xm2 {w 200 l 1 nf 5 count 4}
 set xm3 {w 200 l 1 nf 5 count 2}
@@ -24,12 +25,14 @@ set xr1 {w 5.73 l 8 count 8}
 set xr2 {w 5.73 l 8 count 4}
 set xrs {w 5.73 l 8.9 count 4}
 set xrd {w 5.73 l 42}
+set xrd_upper {w 5.73 l 42.08}
 set xr7 {w 5.73 l 19.2}
 set xrnb {w 1.41 l 27}
 set xrca {w 1.41 l 65}
 set xrcb {w 1.41 l 19.2}
 set xrl {w 1.41 l 8.3}
 set xrz {w 1.41 l 5}
+set xrw {w 0.35 l 65}
 set xcc {w 45 l 45}
 
 # unit orders, with d for a dummy, p and q for the halves of r1, s and t for those of r2
@@ -48,7 +51,7 @@ set chopper_room 12
 # channel tracks, top to bottom: those of the top row alone, those of the pairs, the others of
 # both rows, those of the bottom row alone; vss has one track for each row
 set tracks {vss ib sense yd yh inp inn fbo fbr s1 s2 s3 s4 sum_p sum_n w1 w2
-    cz d h out vref vcas vbn ycas rnb r7 rsp rsn vss}
+    d h out vref vcas vbn ycas cz rnb r7 rsp rsn vss}
 
 set ports {vdd vss inp inn vref out ib sum_p sum_n sense}
 
@@ -289,7 +292,7 @@ proc footprint {device dims {finger {}}} {
 # has one unit in every column; a dummy finger ends each row, and a tap ring, a strip between
 # the rows and, from four columns on, a strip down the middle keep every finger near a tap.
 # The six stubs of a column run on the six strips of a five-finger unit, two of them on gate bars.
-proc pair {tag x0 y0 dims sides well} {
+proc pair {tag x0 y0 dims sides} {
     set device sky130_fd_pr__pfet_01v8_lvt
     set count [llength [dict get [lindex $sides 0] names]]
     set nf [size $dims nf]
@@ -353,12 +356,41 @@ proc pair {tag x0 y0 dims sides well} {
         }
     }
 
-    # well ties on the ring under the dummies
-    foreach c [list 0 $last] {
-        set xc [expr {[lindex $xcols $c] + $dummy_w / 2}]
-        pin $well [list $xc [expr {$xc - 180}] [expr {$xc + 180}]] [expr {$y0 + 41}] stack top
-    }
     return [list $x0 $y0 $x2 $y2]
+}
+
+# well bias between the pairs, from the left edge x of its own well at vdd and with its top at
+# y: xmw1 and xmw2 are the two fingers of one cell about a shared source, and each finger's
+# resistor stands under it. A drain, its resistor's upper head and its pair's ring are joined
+# directly, so nw1 and nw2 need no track. Returns the right edge of the well.
+proc well_bias {x y left_ring right_ring} {
+    global geo xmw xrw vdd_wells rail_taps
+    lassign [mos xmw sky130_fd_pr__pfet_01v8 [expr {$x + 222}] $y nw [dict replace $xmw nf 2] [size $xmw w]] x1 y1 x2 y2
+    pin vdd [spots xmw 1 0] [bar xmw 1 1] via2 top
+    pin ib [spots xmw gate 0] [gate_bar xmw -1] stack top
+    lappend rail_taps [list [expr {$x + 40}] $y1] [list [expr {$x2 + 100}] $y1]
+    lappend vdd_wells [list $x [expr {$x2 + 222}] [expr {$y1 - 36}]]
+    dict with geo(xmw) {}
+    set y_drain [expr {$cy - $half + 80}]
+
+    # resistors 0.6 um under the cell, which keeps their poly clear of the gate heads
+    foreach name {xrw1 xrw2} strip [list [lindex $strips 0] [lindex $strips end]] ring [list $left_ring $right_ring] \
+        nets {{nw1 w1} {nw2 w2}} {
+        lassign [place $name sky130_fd_pr__res_high_po_0p35 [expr {$strip - 35}] [expr {$y1 - 120}] nw \
+            l [size $xrw l] nx 1 guard 0] r1 s1 r2 s2
+        set head [expr {[um [size $xrw l]] / 2 + 200}]
+        set cy_res [expr {($s1 + $s2) / 2}]
+        set y_upper [expr {$cy_res + $head}]
+        rect m1 [expr {$strip - 26}] [expr {$y_drain - 56}] [expr {$strip + 26}] [expr {$y_drain + 56}]
+        via1 $strip $y_drain
+        rect m2 [expr {$strip - 40}] [expr {$y_upper - 40}] [expr {$strip + 40}] [expr {$y_drain + 40}]
+        via1 $strip $y_upper
+        rect m1 [expr {min($strip, $ring) - 60}] [expr {$y_upper - 30}] [expr {max($strip, $ring) + 60}] [expr {$y_upper + 30}]
+        set y_lower [expr {$cy_res - $head}]
+        rect m1 [expr {$strip - 26}] [expr {$y_lower - 56}] [expr {$strip + 26}] [expr {$y_lower + 56}]
+        pin [lindex $nets 1] [list $strip] $y_lower stack top
+    }
+    return [expr {$x2 + 222}]
 }
 
 # resistor units side by side in one generator cell, each with its {top bottom} nets;
@@ -396,15 +428,21 @@ set gap 200
 set bottom_row_top 20000
 set top_row_bottom [expr {$bottom_row_top + 1200 + 160 * [llength $tracks]}]
 
-# input pair and feedback pair, each in a well of its own
+# input pair and feedback pair, each in a well of its own, with the wells' bias between them;
+# n-wells of different nets stand 1.27 um apart
 set sides [list [dict create names [instances xm1] d sum_p g inp s s1] [dict create names [instances xm2] d sum_n g inn s s2]]
-lassign [pair in 240 $top_row_bottom $xm1 $sides w1] x1 y1 x2 y2
+lassign [pair in 240 $top_row_bottom $xm1 $sides] x1 y1 x2 y2
+set x [expr {$x2 + 40 + 254}]
+set bias_w [lindex [footprint sky130_fd_pr__pfet_01v8 [dict replace $xmw nf 2] [size $xmw w]] 0]
+set fb_left [expr {$x + 444 + $bias_w + 254 + 40}]
+well_bias $x $y2 [expr {$x2 - 41}] [expr {$fb_left + 41}]
 set sides [list [dict create names [instances xm3] d sum_n g fbo s s3] [dict create names [instances xm4] d sum_p g fbr s s4]]
-lassign [pair fb [expr {$x2 + 400}] $top_row_bottom $xm3 $sides w2] x1 y1 x2 y2
+lassign [pair fb $fb_left $top_row_bottom $xm3 $sides] x1 y1 x2 y2
 
 # the chopper room beside the feedback gates, then the tails in three rows of two in a well at
 # vdd, with taps round and between them; the stubs of a column keep their places in every row,
-# so vdd and ib stubs are shared
+# so vdd and ib stubs are shared. Xmpn stands beside them in the same well, since its 48 um
+# finger is taller than a row of the bias well.
 check_order $tail_order [once [concat [instances xmt1] [instances xmt2] [instances xmt3] [instances xmt4]]]
 set tail_w 0
 set tail_h 0
@@ -416,10 +454,12 @@ foreach name [concat {*}$tail_order] {
 set x [expr {$x2 + 400 + [um $chopper_room]}]
 set columns [list [expr {$x + 182}] [expr {$x + 182 + $tail_w + 282}]]
 set tails_right [expr {[lindex $columns 1] + $tail_w + 100}]
-foreach strip [list $x [expr {[lindex $columns 1] - 182}] $tails_right] {
+lassign [fet xmpn sky130_fd_pr__pfet_01v8 [expr {$tails_right + 182}] $top_row_bottom sw top 1 {vbn ib vdd} {-1 0 1}] x1 y1 x2 y2
+set well_right [expr {$x2 + 100}]
+foreach strip [list $x [expr {[lindex $columns 1] - 182}] $tails_right $well_right] {
     lappend rail_taps [list $strip [expr {$top_row_bottom - 211}]]
 }
-tap n $x [expr {$top_row_bottom - 211}] [expr {$tails_right + 82}] [expr {$top_row_bottom - 129}]
+tap n $x [expr {$top_row_bottom - 211}] [expr {$well_right + 82}] [expr {$top_row_bottom - 129}]
 set y $top_row_bottom
 foreach row [lreverse $tail_order] drain_toward {0.333 -0.333 -0.833} {
     foreach name $row xc $columns {
@@ -430,24 +470,41 @@ foreach row [lreverse $tail_order] drain_toward {0.333 -0.333 -0.833} {
     tap n $x $y [expr {$tails_right + 82}] [expr {$y + 82}]
     set y [expr {$y + 182}]
 }
-lappend vdd_wells [list [expr {$x - 40}] [expr {$tails_right + 122}] [expr {$top_row_bottom - 340}]]
+lappend vdd_wells [list [expr {$x - 40}] [expr {$well_right + 122}] [expr {$top_row_bottom - 340}]]
 
-# output dividers, interleaved so that both ratios see one gradient
-set x [expr {$tails_right + 122 + 400}]
+# output dividers, interleaved so that both ratios see one gradient; the upper units are longer,
+# so each run of equal units is a cell of its own, centred on the others and at their pitch
+set x [expr {$well_right + 122 + 400}]
+set dividers_left $x
+set dividers_top $top_row_bottom
 check_order $rd_order {o1 1 r1 1 o2 1 r2 1}
-set nets [lmap unit $rd_order { dict get {d {vss vss} o1 {sense fbo} r1 {vref fbr} o2 {fbo vss} r2 {fbr vss}} $unit }]
-lassign [resistors xrd sky130_fd_pr__res_high_po_5p73 $x $top_row_bottom sw $xrd $nets top] x1 y1 x2 y2
+set runs {}
+foreach unit $rd_order {
+    set dims [expr {$unit in {o1 r1} ? $xrd_upper : $xrd}]
+    set ends [dict get {d {vss vss} o1 {sense fbo} r1 {vref fbr} o2 {fbo vss} r2 {fbr vss}} $unit]
+    if {[llength $runs] > 0 && [lindex $runs end 0] eq $dims} {
+        lset runs end 1 [concat [lindex $runs end 1] [list $ends]]
+    } else {
+        lappend runs [list $dims [list $ends]]
+    }
+}
+foreach run $runs i [lsearch -all $runs *] {
+    lassign $run dims nets
+    set y [expr {$top_row_bottom - ([um [size $dims l]] - [um [size $xrd l]]) / 2}]
+    lassign [resistors xrd$i sky130_fd_pr__res_high_po_5p73 $x $y sw $dims $nets top] x1 y1 x2 y2
+    set x [expr {$x2 + 96}]
+    set dividers_top [expr {max($dividers_top, $y2)}]
+}
 set right_edge [expr {$x2 + 400}]
 
 # bias, mirror and output devices in a well at vdd over the dividers
-set x $x1
-set y [expr {$y2 + 600}]
+set x $dividers_left
+set y [expr {$dividers_top + 600}]
 set well_left [expr {$x - 40}]
 set well_top $y
 lappend rail_taps [list $x [expr {$y - 211}]]
 set x [expr {$x + 182}]
 foreach {name device nets toward} {
-    xmpn sky130_fd_pr__pfet_01v8 {vbn ib vdd} {-1 0 1}
     xmpb sky130_fd_pr__pfet_01v8 {ib ib vdd} {-1 0 1}
     xmpc sky130_fd_pr__pfet_01v8 {vcas ib vdd} {-1 0 1}
     xmld sky130_fd_pr__pfet_01v8_lvt {d d yd} {1 0 -0.5}
@@ -464,20 +521,17 @@ tap n [expr {$well_left + 40}] [expr {$y - 211}] [expr {$x + 82}] [expr {$y - 12
 tap n [expr {$well_left + 40}] [expr {$well_top + 100}] [expr {$x + 82}] [expr {$well_top + 182}]
 lappend vdd_wells [list $well_left [expr {$x + 122}] [expr {$y - 340}]]
 
-# mirror degeneration and zero-nulling resistor beside the well
-set x [expr {$x + 122 + 400}]
-foreach name {xrld xrlh xrz} dims [list $xrl $xrl $xrz] nets {{vdd yd} {vdd yh} {h cz}} {
-    lassign [resistors $name sky130_fd_pr__res_high_po_1p41 $x $y sw $dims [list $nets] top] x1 y1 x2 y2
-    set x [expr {$x2 + 400}]
-}
-set right_edge [expr {max($right_edge, $x + 200)}]
+# mirror degeneration beside the well
+lassign [resistors xrl sky130_fd_pr__res_high_po_1p41 [expr {$x + 122 + 400}] $y sw $xrl {{vdd yd} {vdd yh}} top] x1 y1 x2 y2
+set right_edge [expr {max($right_edge, $x2 + 400)}]
 
-# sink resistors, the output sink's resistor and the bias resistors, over the compensation capacitor
+# sink resistors, the output sink's resistor, a bias resistor and the zero-nulling resistor, over
+# the compensation capacitor
 set x 240
 set lowest $bottom_row_top
 check_order $rs_order [list p [expr {[size $xrs count] / 2}] n [expr {[size $xrs count] / 2}]]
 set nets [lmap unit $rs_order { dict get {d {vss vss} p {rsp vss} n {rsn vss}} $unit }]
-foreach name {xrs xr7 xrnb xrcb} device {5p73 5p73 1p41 1p41} nets [list $nets {{r7 vss}} {{rnb vss}} {{ycas vss}}] {
+foreach name {xrs xr7 xrcb xrz} device {5p73 5p73 1p41 1p41} nets [list $nets {{r7 vss}} {{ycas vss}} {{h cz}}] {
     lassign [resistors $name sky130_fd_pr__res_high_po_$device $x $bottom_row_top nw [set $name] $nets inner] x1 y1 x2 y2
     set x [expr {$x2 + 400}]
     set lowest [expr {min($lowest, $y1)}]
@@ -516,14 +570,16 @@ set blocked [list out [expr {$x1 - 100}] [expr {$bottom_bar - 100}] [expr {$out_
     cz [expr {[lindex $plates 0] - 52}] $y2 [expr {[lindex $plates end] + 52}] [expr {$top_bar + 320}] \
     out [expr {$out_x - 50}] $y2 [expr {$out_x + 50}] [expr {$top_bar + 320}]]
 
-# output sink and bias sinks, and a bias resistor standing beside them
+# output sink and bias sinks, and two bias resistors standing beside them
 set x [expr {max($x, $out_x + 450)}]
 lassign [nfet_row $x [expr {$bottom_row_top - 400}] {
     xm7 {out vbn r7} {-0.6 0.3 0}
     xmnb {vbn vbn rnb} {-1 0 1}
     xmcb {vcas vcas ycas} {-1 0 1}
 }] x1 y1 x2 y2
-lassign [resistors xrca sky130_fd_pr__res_high_po_1p41 [expr {$x2 + 400}] $bottom_row_top nw $xrca {{vref ycas}} inner] x1 y1 x2 y2
+foreach name {xrca xrnb} nets {{vref ycas} {rnb vss}} {
+    lassign [resistors $name sky130_fd_pr__res_high_po_1p41 [expr {$x2 + 400}] $bottom_row_top nw [set $name] [list $nets] inner] x1 y1 x2 y2
+}
 
 # r1 and r2 interdigitated from one unit
 if {[dict remove $xr1 count] ne [dict remove $xr2 count]} { error "r1 and r2 must share one unit" }
