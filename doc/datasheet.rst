@@ -983,15 +983,22 @@ schematic with estimated wire loads.
 
 The preamp is drawn in two rows of devices about one routing channel. The upper row holds the
 p-channel devices. The input pair is a two by four common-centroid array in an n-well of its
-own tied to the middle of R1, and the feedback pair a two by two array in its own well tied to
-the middle of R2. Each pair has a dummy finger at both ends of each row and is ringed by taps,
-with a tap strip between its rows and, in the input pair, one down the middle. The tails stand
-in three rows of two. The halves of each input tail sit crosswise in the outer rows, so that
+own (nw1), and the feedback pair a two by two array in another (nw2). Each pair has a dummy
+finger at both ends of each row and is ringed by taps, with a tap strip between its rows and,
+in the input pair, one down the middle. The wells' bias stands between the pairs. XMW1 and
+XMW2 are the two fingers of one cell about a shared source, in an n-well of their own at vdd,
+and under each finger stands its 65 um resistor (XRW1 or XRW2) as one straight strip. Each
+drain, the upper head of its resistor and its pair's tap ring are joined directly, so nw1 and
+nw2 need no track, and the lower heads run to the tracks of w1 and w2. The tails stand in
+three rows of two. The halves of each input tail sit crosswise in the outer rows, so that
 both share the centroid of the block, and the two feedback tails sit side by side in the
-middle row. The dividers are interleaved, with the bias, mirror and output devices in a well
-above them. The lower row holds the sink resistors and bias resistors over the
-compensation capacitor, the output sink and the bias sinks, and R1 and R2 as one row of 14
-units interdigitated with dummy units at its ends. Under R1 and R2 the four sinks stand in one
+middle row. XMPN stands beside the tails in their well. The dividers are interleaved, with
+the bias, mirror and output devices in a well above them and XRLd and XRLh beside that well.
+XRDo1 and XRDr1 are 0.08 um longer than the other divider units, so each run of equal units
+is a cell of its own, at the array's pitch and centred on the others. The lower row holds the
+sink resistors, XR7, XRCB and XRZ over the compensation capacitor, the output sink and the
+bias sinks with XRCA and XRNB beside them, and R1 and R2 as one row of 14 units
+interdigitated with dummy units at its ends. Under R1 and R2 the four sinks stand in one
 interleaved row, followed by the fold cascodes.
 
 The pairs' stubs fill the channel down to their own tracks, so nothing that uses their nets
@@ -1006,10 +1013,11 @@ cascodes' sources.
 Every finger is at least 12 um wide, which puts every transistor of the preamp in the kit's
 widest model bin (7 um and more per finger), and the schematic carries the drawing's finger
 counts and junction areas. The input and feedback pairs' units have five 40 um fingers, the
-tails six of 27 um, the sinks and the output sink 62.5 um fingers, and the bias reference
-one finger of 12 um. XMPN, which feeds the sink reference, has one 24 um finger, close to
-the tails', so that the sink and tail currents move alike against the reference and the fold
-current holds its value.
+tails twelve of 27 um, the sinks and the output sink 62.5 um fingers, XMPB and XMPC one
+finger of 24 um each, and XMW1 and XMW2 one of 12 um each, with half of their shared source
+junction each. XMPN, which feeds the sink reference, has one 48 um finger in the same model
+bin as the tails' and the reference's, so that the sink and tail currents move alike against
+the reference and the fold current holds its value.
 
 .. list-table::
    :header-rows: 1
@@ -1018,24 +1026,28 @@ current holds its value.
      - Value
      - Run
    * - Area
-     - 36,030 um2 (goal at most 40,000 um2)
-     - ``signoff run signoff/pelreadout_preamp.toml`` on commit 3f609b3
+     - 38,536 um2 (goal at most 40,000 um2)
+     - ``signoff run signoff/pelreadout_preamp.toml`` on commit e15c855
    * - Outline
-     - 172.4 by 209.0 um, 1.21 to 1
-     - ``make layout`` on commit 3f609b3, from its log
+     - 189.75 by 203.09 um, 1.07 to 1
+     - ``make layout`` on commit e15c855, from its log
    * - Devices in Magic's extraction
-     - 200 (155 transistor fingers and 8 dummy fingers, 27 resistor units and 6 dummy
-       units, 4 capacitor units), against 769 in the drawing of commit 21150ce
+     - 240 (193 transistor fingers and 8 dummy fingers, 29 resistor units and 6 dummy
+       units, 4 capacitor units), against 200 in the drawing of commit 3f609b3 and 769 in
+       that of commit 21150ce
      - ``signoff extract signoff/pelreadout_preamp.toml pelreadout_preamp`` on commit
-       3f609b3
+       e15c855
    * - Input-referred noise of the preamp alone, worst corner
-     - 10.91 uV at ff_hot (at most 12 uV), extracted
-     - ``signoff run signoff/pelreadout_preamp.toml`` on commit 3f609b3
+     - 10.42 uV at ff_hot (at most 12 uV), extracted
+     - ``signoff run signoff/pelreadout_preamp.toml`` on commit e15c855
+   * - Gain error of the preamp at tt and at ff_hot
+     - 0.2617% and -0.0105% extracted, 0.2617% and -0.0091% on the schematic
+     - ``signoff sim signoff/pelreadout.toml offset_preamp --corner tt,ff_hot --samples 0``,
+       with and without ``--schematic``, on commit e15c855
    * - Analysis time of the channel transient at tt, preamp and trim DAC extracted
-     - 273 s, against 529 s with the drawing of commit 21150ce run beside it on the same
-       machine
+     - 214 s
      - ``signoff sim signoff/pelreadout.toml channel --corner tt --samples 0`` on commit
-       16aa021, whose drawing equals that of 3f609b3
+       e15c855
 
 .. image:: pelreadout_preamp_layout.png
 
