@@ -27,7 +27,8 @@ of two res_high_po degeneration resistors built from one 525 ohm unit (R1 = 264 
 R2 = 528 ohm). Its input pair is pfet_01v8_lvt, four 200/1 devices a side on 270 uA of tail
 current, and its feedback pair is a half-size replica on half the current that senses half
 the output and half of vref through matched 2.45 kohm dividers. Each pair sits in an n-well
-of its own, tied to the middle of its own degeneration resistor. The summing nodes are held
+of its own, held about 0.3 V above the middle of its own degeneration resistor by 5 uA from a
+pfet_01v8 source through a 60 kohm res_high_po resistor. The summing nodes are held
 near 0.26 V by a divider of vref, sink 450 uA each through degenerated MOS current sources,
 and fold through cascodes into a degenerated mirror and a Miller output stage.
 
