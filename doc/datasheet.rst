@@ -27,7 +27,8 @@ of two res_high_po degeneration resistors built from one 525 ohm unit (R1 = 264 
 R2 = 528 ohm). Its input pair is pfet_01v8_lvt, four 200/1 devices a side on 270 uA of tail
 current, and its feedback pair is a half-size replica on half the current that senses half
 the output and half of vref through matched 2.45 kohm dividers. Each pair sits in an n-well
-of its own, tied to the middle of its own degeneration resistor. The summing nodes are held
+of its own, held about 0.3 V above the middle of its own degeneration resistor by 5 uA from a
+pfet_01v8 source through a 60 kohm res_high_po resistor. The summing nodes are held
 near 0.26 V by a divider of vref, sink 450 uA each through degenerated MOS current sources,
 and fold through cascodes into a degenerated mirror and a Miller output stage.
 
@@ -986,11 +987,73 @@ kit's threshold correction would move by more than 5%, which keeps the DAC's uni
 DAC 81 in place of 133, and every configuration simulates these netlists. The performance
 table above was run on Magic's netlists as they come.
 
-The preamp's input pair is a two by four common-centroid array with dummies all round, in an
-n-well of its own tied to the middle of R1, and the feedback pair a two by two array in its
-own well tied to the middle of R2. R1 and R2 are one interdigitated array of 14 units with
-dummy units at its ends, and the sink resistors, the dividers and the tails are each
-interleaved. The sinks form a two by two common-centroid array.
+The preamp is drawn in two rows of devices about one routing channel. The upper row holds the
+p-channel devices. The input pair is a two by four common-centroid array in an n-well of its
+own (nw1), and the feedback pair a two by two array in another (nw2). Each pair has a dummy
+finger at both ends of each row and is ringed by taps, with a tap strip between its rows and,
+in the input pair, one down the middle. The wells' bias stands between the pairs. XMW1 and
+XMW2 are the two fingers of one cell about a shared source, in an n-well of their own at vdd,
+and under each finger stands its 65 um resistor (XRW1 or XRW2) as one straight strip. Each
+drain, the upper head of its resistor and its pair's tap ring are joined directly, so nw1 and
+nw2 need no track, and the lower heads run to the tracks of w1 and w2. The tails stand in
+three rows of two. The halves of each input tail sit crosswise in the outer rows, so that
+both share the centroid of the block, and the two feedback tails sit side by side in the
+middle row. XMPN stands beside the tails in their well. The dividers are interleaved, with
+the bias, mirror and output devices in a well above them and XRLd and XRLh beside that well.
+XRDo1 and XRDr1 are 0.08 um longer than the other divider units, so each run of equal units
+is a cell of its own, at the array's pitch and centred on the others. The lower row holds the
+sink resistors, XR7, XRCB and XRZ over the compensation capacitor, the output sink and the
+bias sinks with XRCA and XRNB beside them, and R1 and R2 as one row of 14 units
+interdigitated with dummy units at its ends. Under R1 and R2 the four sinks stand in one
+interleaved row, followed by the fold cascodes.
+
+The pairs' stubs fill the channel down to their own tracks, so nothing that uses their nets
+lies under them and their tracks are the highest in the channel. The lower row's stubs run in
+metal 4 and cross the upper row's, in metal 3, only where they land on a track, and each row
+has a vss track of its own. Two areas are left free for the chopper switches of the chopped
+mode (architecture, section "Chopped preamp mode"): a strip 12 um wide over the full height of
+the upper row between the feedback pair and the tails, next to the feedback gates, and a
+strip 12 um wide between the sinks and the cascodes, next to the summing nodes and the
+cascodes' sources.
+
+Every finger is at least 12 um wide, which puts every transistor of the preamp in the kit's
+widest model bin (7 um and more per finger), and the schematic carries the drawing's finger
+counts and junction areas. The input and feedback pairs' units have five 40 um fingers, the
+tails twelve of 27 um, the sinks and the output sink 62.5 um fingers, XMPB and XMPC one
+finger of 24 um each, and XMW1 and XMW2 one of 12 um each, with half of their shared source
+junction each. XMPN, which feeds the sink reference, has one 48 um finger in the same model
+bin as the tails' and the reference's, so that the sink and tail currents move alike against
+the reference and the fold current holds its value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Area
+     - 38,536 um2 (goal at most 40,000 um2)
+     - ``signoff run signoff/pelreadout_preamp.toml`` on commit e15c855
+   * - Outline
+     - 189.75 by 203.09 um, 1.07 to 1
+     - ``make layout`` on commit e15c855, from its log
+   * - Devices in Magic's extraction
+     - 240 (193 transistor fingers and 8 dummy fingers, 29 resistor units and 6 dummy
+       units, 4 capacitor units), against 200 in the drawing of commit 3f609b3 and 769 in
+       that of commit 21150ce
+     - ``signoff extract signoff/pelreadout_preamp.toml pelreadout_preamp`` on commit
+       e15c855
+   * - Input-referred noise of the preamp alone, worst corner
+     - 10.42 uV at ff_hot (at most 12 uV), extracted
+     - ``signoff run signoff/pelreadout_preamp.toml`` on commit e15c855
+   * - Gain error of the preamp at tt and at ff_hot
+     - 0.2617% and -0.0105% extracted, 0.2617% and -0.0091% on the schematic
+     - ``signoff sim signoff/pelreadout.toml offset_preamp --corner tt,ff_hot --samples 0``,
+       with and without ``--schematic``, on commit e15c855
+   * - Analysis time of the channel transient at tt, preamp and trim DAC extracted
+     - 214 s
+     - ``signoff sim signoff/pelreadout.toml channel --corner tt --samples 0`` on commit
+       e15c855
 
 .. image:: pelreadout_preamp_layout.png
 
