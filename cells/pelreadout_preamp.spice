@@ -41,19 +41,19 @@ XR1g w1 s2 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ unit
 XR1h w1 s2 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ unit
 
 * well bias
-* each well sits 0.3 V above the middle of its own degeneration resistor. The reverse bias raises
+* each well sits 0.22 V above the middle of its own degeneration resistor. The reverse bias raises
 * the lvt threshold so that the input pair keeps its drain-source voltage at fs, 85 C and vcm 0.2 V
 * xmw1 and xmw2 are drawn as the two fingers of one cell about a shared source, half of it each
 XMW1 nw1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=1.74 pd=24.58 ps=12.29 $ 5 uA, enters the pair's sources as common mode
-XRW1 nw1 w1 vss sky130_fd_pr__res_high_po w=0.35 l=65 $ 60 kohm, 0.3 V
+XRW1 nw1 w1 vss sky130_fd_pr__res_high_po w=0.35 l=48 $ 44 kohm, 0.22 V
 XMW2 nw2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=1.74 pd=24.58 ps=12.29 $ same bias, so both pairs keep one slope factor
-XRW2 nw2 w2 vss sky130_fd_pr__res_high_po w=0.35 l=65 $ 60 kohm
+XRW2 nw2 w2 vss sky130_fd_pr__res_high_po w=0.35 l=48 $ 44 kohm
 
 * feedback dividers, k = 1/2
 * the output divider senses out at its own port, so a loop probe can break it
-XRDo1 sense fbo vss sky130_fd_pr__res_high_po w=5.73 l=42.08 $ 2.45 kohm, wide for matching, 0.2% long to centre the chain's gain error
+XRDo1 sense fbo vss sky130_fd_pr__res_high_po w=5.73 l=42.30 $ 2.45 kohm, wide for matching, 0.7% long, centres the chain's gain error with the wells' currents in the pairs
 XRDo2 fbo vss vss sky130_fd_pr__res_high_po w=5.73 l=42 $ 2.45 kohm
-XRDr1 vref fbr vss sky130_fd_pr__res_high_po w=5.73 l=42.08 $ 2.45 kohm, as xrdo1
+XRDr1 vref fbr vss sky130_fd_pr__res_high_po w=5.73 l=42.30 $ 2.45 kohm, as xrdo1
 XRDr2 fbr vss vss sky130_fd_pr__res_high_po w=5.73 l=42 $ 2.45 kohm
 
 * feedback pair tails

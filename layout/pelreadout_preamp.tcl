@@ -25,14 +25,14 @@ set xr1 {w 5.73 l 8 count 8}
 set xr2 {w 5.73 l 8 count 4}
 set xrs {w 5.73 l 8.9 count 4}
 set xrd {w 5.73 l 42}
-set xrd_upper {w 5.73 l 42.08}
+set xrd_upper {w 5.73 l 42.30}
 set xr7 {w 5.73 l 19.2}
 set xrnb {w 1.41 l 27}
 set xrca {w 1.41 l 65}
 set xrcb {w 1.41 l 19.2}
 set xrl {w 1.41 l 8.3}
 set xrz {w 1.41 l 5}
-set xrw {w 0.35 l 65}
+set xrw {w 0.35 l 48}
 set xcc {w 45 l 45}
 
 # unit orders, with d for a dummy, p and q for the halves of r1, s and t for those of r2
