@@ -27,8 +27,8 @@ of two res_high_po degeneration resistors built from one 525 ohm unit (R1 = 264 
 R2 = 528 ohm). Its input pair is pfet_01v8_lvt, four 200/1 devices a side on 270 uA of tail
 current, and its feedback pair is a half-size replica on half the current that senses half
 the output and half of vref through matched 2.45 kohm dividers. Each pair sits in an n-well
-of its own, held about 0.3 V above the middle of its own degeneration resistor by 5 uA from a
-pfet_01v8 source through a 60 kohm res_high_po resistor. The summing nodes are held
+of its own, held about 0.22 V above the middle of its own degeneration resistor by 5 uA from a
+pfet_01v8 source through a 44 kohm res_high_po resistor. The summing nodes are held
 near 0.26 V by a divider of vref, sink 450 uA each through degenerated MOS current sources,
 and fold through cascodes into a degenerated mirror and a Miller output stage.
 
@@ -993,14 +993,14 @@ own (nw1), and the feedback pair a two by two array in another (nw2). Each pair 
 finger at both ends of each row and is ringed by taps, with a tap strip between its rows and,
 in the input pair, one down the middle. The wells' bias stands between the pairs. XMW1 and
 XMW2 are the two fingers of one cell about a shared source, in an n-well of their own at vdd,
-and under each finger stands its 65 um resistor (XRW1 or XRW2) as one straight strip. Each
+and under each finger stands its 48 um resistor (XRW1 or XRW2) as one straight strip. Each
 drain, the upper head of its resistor and its pair's tap ring are joined directly, so nw1 and
 nw2 need no track, and the lower heads run to the tracks of w1 and w2. The tails stand in
 three rows of two. The halves of each input tail sit crosswise in the outer rows, so that
 both share the centroid of the block, and the two feedback tails sit side by side in the
 middle row. XMPN stands beside the tails in their well. The dividers are interleaved, with
 the bias, mirror and output devices in a well above them and XRLd and XRLh beside that well.
-XRDo1 and XRDr1 are 0.08 um longer than the other divider units, so each run of equal units
+XRDo1 and XRDr1 are 0.30 um longer than the other divider units, so each run of equal units
 is a cell of its own, at the array's pitch and centred on the others. The lower row holds the
 sink resistors, XR7, XRCB and XRZ over the compensation capacitor, the output sink and the
 bias sinks with XRCA and XRNB beside them, and R1 and R2 as one row of 14 units
