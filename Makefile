@@ -54,15 +54,24 @@ signoff: cosim layout merged
 
 # per-device noise at one corner on the schematic, whose device names are readable, for example make noise-table CORNER=ss_hot
 CORNER ?= ff_hot
+JOBS ?= 2
 noise-table: cosim layout merged
 	signoff sim signoff/pelreadout.toml noise --corner $(CORNER) --schematic
 	$(PYTHON) benches/noise_table.py build/signoff/pelreadout.sim.noise/spec/noise/$(CORNER)/noise_summary.txt
 
 # each block's bench once at the crossings that the locked corners leave out
-CROSSINGS = ss_cold_low_rc,ss_cold_low_rc_vcm02,tt_vcm02,tt_vcm05,ss_hot_vcm05,ss_cold_vcm02,ff_hot_vcm05,ff_cold_vcm05
+CROSSING_LIST = ss_cold_low_rc ss_cold_low_rc_vcm02 tt_vcm02 tt_vcm05 ss_hot_vcm05 \
+	ss_cold_vcm02 ff_hot_vcm05 ff_cold_vcm05 sf_hot_1v62_vcm02 sf_hot_1v62_vcm05 sf_hot_1v98_vcm02 \
+	sf_hot_1v98_vcm05 sf_cold_1v62_vcm02 sf_cold_1v62_vcm05 sf_cold_1v98_vcm02 sf_cold_1v98_vcm05 \
+	fs_hot_1v62_vcm02 fs_hot_1v62_vcm05 fs_hot_1v98_vcm02 fs_hot_1v98_vcm05 fs_cold_1v62_vcm02 \
+	fs_cold_1v62_vcm05 fs_cold_1v98_vcm02 fs_cold_1v98_vcm05 sf_cold_high_rc_vcm02 \
+	sf_cold_high_rc_vcm05
+comma := ,
+space := $(subst ,, )
+CROSSINGS = $(subst $(space),$(comma),$(strip $(CROSSING_LIST)))
 crossings: cosim layout merged
-	signoff sim crossings/pelreadout_crossings.toml ac noise stability follower channel \
-		--corner $(CROSSINGS) --samples 0 --out build/crossings -j 2
+	signoff sim crossings/pelreadout_crossings.toml ac noise stability follower offset_preamp channel \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS)
 
 # the distortion model's check against a transistor transient at tt and 1.62 V, once, outside CI
 thd-check: cosim layout merged
