@@ -312,3 +312,81 @@ The built channel was reviewed from a clean clone and at corners outside the loc
      - minor
      - Redrawn compact with wide fingers.
      - the preamp configuration's area goal (at most 40,000 um2), DRC and LVS
+
+Review of the preamp's well bias
+--------------------------------
+
+The preamp's change for H1 changed its topology, so the new netlist was given, with the
+specification and the preamp's part of the plan, to a reviewer who had no part in it. The
+reviewer worked by hand and with ngspice decks of the preamp alone over 405 points of
+process, passives, temperature, supply and common mode, on the netlist whose wells sat 0.3 V
+above their midpoints. The findings were checked on the project's benches and the netlist
+corrected. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At sf, high passives, -20 C and 1.62 V the wells' current sources left saturation
+       (0.064 and 0.078 V against 0.133 V), so the two wells sat at different heights and
+       the preamp's gain moved from +1.41% at vcm 0.2 V to -0.78% at vcm 0.5 V.
+     - blocking
+     - The wells sit 0.22 V above their midpoints, through 44 kohm, and the upper divider
+       resistors are 0.7% long to centre the gain. The ac bench gave -0.94 to +0.93% over
+       the extreme corners on the schematic while designing.
+     - the configuration pelreadout_mixed (sf, -20 C, high passives, 1.62 V, vcm 0.2 V)
+       and the crossings sf_cold_high_rc_vcm02 and sf_cold_high_rc_vcm05 (make crossings)
+   * - W2
+     - Equal well currents enter pairs of 2 to 1 size, so they raise the feedback pair's
+       current by twice the input pair's share and lower the gain by 0.40%.
+     - minor
+     - Kept, since the two currents come from one drawn cell. The shift is systematic and
+       the dividers centre it. With currents scaled to each pair the gain's spread over
+       the crossings was no smaller (2.08% against 2.02% for the preamp alone).
+     - gain error rows at every corner
+   * - W3
+     - A 0.19% longer upper divider resistor moves the gain by half that, +0.09%.
+     - minor
+     - The comment states the length. The divider is now 0.7% long, sized by the ac bench.
+     - gain error rows
+   * - W4
+     - The tails carry their old current at the reference's density, so widening them
+       did not lower their saturation voltage.
+     - not confirmed
+     - The reference was widened with the tails, so each tail carries 135 uA at half the
+       density. The reviewer's sweep gave tail saturation voltages of 0.133 to 0.163 V,
+       against 0.18 V before. The plan's 190 and 95 uA predate the noise redesign.
+     - phase_margin_preamp and gain error rows
+   * - W5
+     - The well nodes are no longer held by the low-impedance midpoints. With an estimated
+       0.4 pF to the substrate the substrate-to-output gain at 1 MHz rises from 5.2e-5 to
+       1.8e-3, so 10 mV of substrate noise gives 18 uV at the preamp's output.
+     - minor
+     - Left open. A 5 pF bypass from each well to its midpoint halves it. The channel's
+       benches carry no substrate noise, and the datasheet lists the figure as a
+       limitation.
+     - none
+   * - W6
+     - When vdd falls in 20 ns the wells stay up to 0.55 V above it and the current
+       sources' drain junctions conduct.
+     - minor
+     - None. The charge is at most about 1 pC and only discharges the wells.
+     - none
+   * - W7
+     - The third harmonic at gain-8 full scale is -49.9 dBc at tt, set by the half-size
+       feedback pair.
+     - minor
+     - Known. The THD row is out of reach (design notes, "Third harmonic at gain 8").
+     - distortion bench, thd_gain8 row
+   * - W8
+     - The summing-node sinks sit 5 mV inside triode at sf and ff, high passives, 85 C,
+       1.62 V and vcm 0.5 V (7 mV before the change).
+     - minor
+     - None. P3 of the previous review holds: the rows at those corners are met.
+     - noise, gain error and phase margin rows, make crossings
