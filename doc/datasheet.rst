@@ -1079,6 +1079,11 @@ Limitations
   agreement run.
 - Noise is an estimate from .noise with the controls held, because ngspice has no periodic
   noise analysis and its devices are silent in transient.
+- The preamp's wells are held through 44 kohm, not by the low-impedance midpoints of R1 and
+  R2. With an estimated 0.4 pF from each well to the substrate, substrate noise reaches the
+  preamp's output about 35 times more strongly at 1 MHz than with the wells at the
+  midpoints (1.8e-3, from the review of the well bias on its 60 kohm predecessor). No bench
+  carries substrate noise.
 - Only the preamp and the trim DAC are drawn. Every other block is simulated from its
   schematic with estimated wire loads, and extraction is capacitance only.
 - In the run above the extracted preamp held every finger as a device, so each
