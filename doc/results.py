@@ -27,15 +27,19 @@ SOURCES = {
 }
 
 
+def configuration_files(configuration):
+    """The configuration's own data and that of every file it includes."""
+    pending, files = [configuration], []
+    while pending:
+        data = tomllib.loads((ROOT / pending.pop()).read_text())
+        files.append(data)
+        included = data.get("include", [])
+        pending.extend([included] if isinstance(included, str) else included)
+    return files
+
+
 def limits(configuration):
-    rows = {}
-    path = ROOT / configuration
-    while path:
-        data = tomllib.loads(path.read_text())
-        for spec in data.get("spec", []):
-            rows[spec["name"]] = spec
-        path = ROOT / data["include"] if "include" in data else None
-    return rows
+    return {spec["name"]: spec for data in configuration_files(configuration) for spec in data.get("spec", [])}
 
 
 def limit_text(spec):
@@ -47,8 +51,8 @@ def limit_text(spec):
 
 
 def drawn_cells(configuration):
-    data = tomllib.loads((ROOT / configuration).read_text())
-    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    return [cell["name"] for data in configuration_files(configuration)
+            for cell in data.get("cell", []) if cell.get("layout")]
 
 
 def corner_of(where):
