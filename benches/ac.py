@@ -15,7 +15,7 @@ def ac_deck(env, ftrim):
                                  "Vdet inp_src 0 dc {vcm} ac 1\nRdet inp_src inp 700\n",
                                  core_decks.held_controls(16, ftrim))
             + ".control\nset num_threads=1\nset wr_vecnames=false\n"
-            + "".join(runs) + ".endc\n.end\n")
+            + "".join(runs) + "rusage time\n.endc\n.end\n")
 
 
 def body():

@@ -74,6 +74,7 @@ meas tran level0 find v(f0) at=10.8u
 meas tran supply find v(vdd) at=10.8u
 let ftrim_found = 2 * floor(level1 / supply + 0.5) + floor(level0 / supply + 0.5)
 echo "ftrim_found = $&ftrim_found"
+rusage time
 .endc
 .end
 """

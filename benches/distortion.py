@@ -39,7 +39,7 @@ def sweep_deck(env, ftrim):
             + "ac lin 1 1k 1k\nwrdata response_low.txt vm(out)\n"
             + f"ac lin {HARMONICS} {FREQUENCY} {HARMONICS * FREQUENCY}\n"
             + "wrdata response_harmonics.txt vm(out)\n"
-            + ".endc\n.end\n")
+            + "rusage time\n.endc\n.end\n")
 
 
 def read_transfer(path):

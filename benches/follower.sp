@@ -24,5 +24,6 @@ let error = abs(v(out) - v(in))
 meas dc worst max error
 let follower_error_mv = 1000 * worst
 echo "follower_error_mv = $&follower_error_mv"
+rusage time
 .endc
 .end

@@ -70,7 +70,7 @@ def chain_gains(env):
             + "dc Vdiff -8m 8m 16m\n"
             + "let chain_gain16 = (v(out)[1] - v(out)[0]) / 16m\n"
             + 'echo "chain_gain16 = $&chain_gain16"\n'
-            + ".endc\n.end\n")
+            + "rusage time\n.endc\n.end\n")
     return spice.figures(spice.run(deck, env["folder"], "chain_gain"), ["chain_gain32", "chain_gain16"])
 
 

@@ -14,7 +14,7 @@ def noise_deck(env, ftrim):
             + "noise v(out) Vdet dec 40 1k 10Meg 1\n"
             + "setplot noise2\nprint all > noise_summary.txt\n"
             + "setplot noise1\nwrdata noise_density.txt onoise_spectrum\n"
-            + ".endc\n.end\n")
+            + "rusage time\n.endc\n.end\n")
 
 
 def body():

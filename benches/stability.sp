@@ -131,5 +131,6 @@ meas ac phase_driver find loop_phase at=unity_driver
 let pm_driver_deg = 180 + phase_driver
 echo "pm_driver_deg = $&pm_driver_deg"
 alter Iprobe_drv acmag=0
+rusage time
 .endc
 .end
