@@ -1,6 +1,7 @@
 """Calibration model fitted at one corner, its yield over 1000 draws, and its code against the transistors."""
 
 import json
+import math
 import os
 import re
 import sys
@@ -19,8 +20,10 @@ MISMATCH_SEEDS = range(1, 31)
 DRAWS = 1000
 DRAW_SEED = 1
 
-# 2 to 3 mV before trim at every corner, from a scan of the pretrim deck (design notes)
-AGREEMENT_SEED = 110
+# seeds that gave 2 to 3 mV before trim in a scan of the pretrim deck (design notes), the
+# likeliest first, because each one tried costs a DC run of the whole chain
+AGREEMENT_SEEDS = (110, 46, 72, 102, 109, 127, 33)
+AGREEMENT_WINDOW_MV = (2.0, 3.0)
 
 RELEASE_US = 12.2
 CLOCK_US = 1.0
@@ -151,18 +154,37 @@ rusage time
 """
 
 
+def agreement_seed(levels):
+    """The first seed whose pre-trim level lies in the window in magnitude, from (seed, level in mV) pairs."""
+    low, high = AGREEMENT_WINDOW_MV
+    for seed, level in levels:
+        if isinstance(level, bool) or not isinstance(level, (int, float)) or not math.isfinite(level):
+            raise BenchError(f"seed {seed} has no pre-trim level but {level!r}")
+        if low <= abs(level) <= high:
+            return seed, level
+    raise BenchError(f"no agreement seed lies between {low:g} and {high:g} mV before trim")
+
+
+def pretrim_levels(env, fit):
+    """Each candidate seed's offset before trim at the input, one pretrim run when it is asked for."""
+    for seed in AGREEMENT_SEEDS:
+        offset = run_bench(env, "pretrim", ["offset_mv"], seed)["offset_mv"]
+
+        # the pre-trim deck refers to a nominal gain of 32
+        yield seed, offset * 32 / fit.chain_gain32
+
+
 def agreement(env, fit):
-    header = corner_header(env, AGREEMENT_SEED)
-    pretrim = run_bench(env, "pretrim", ["offset_mv"], AGREEMENT_SEED)["offset_mv"]
+    seed, pretrim_mv = agreement_seed(pretrim_levels(env, fit))
+    header = corner_header(env, seed)
     transistors = spice.figures(spice.run(agreement_deck(env, header), env["folder"], "agreement"),
                                 ["pretrim_tran_mv", "done_high", "trim_code"])
     if transistors["done_high"] != 1:
         raise BenchError("the calibration transient ended without done")
 
-    # the pre-trim deck refers to a nominal gain of 32
-    pretrim_mv = pretrim * 32 / fit.chain_gain32
     model_code = calibration.predicted_code(fit, pretrim_mv)
-    return {"pretrim_mv": pretrim_mv,
+    return {"agreement_seed": seed,
+            "pretrim_mv": pretrim_mv,
             "pretrim_tran_mv": transistors["pretrim_tran_mv"] * 32 / fit.chain_gain32,
             "model_code": model_code,
             "transistor_code": transistors["trim_code"],
