@@ -208,7 +208,7 @@ def write_fit(env, fit, result):
                header=f"residual at gain 16 after calibration, mV, {DRAWS} draws, seed {DRAW_SEED}")
 
 
-def body():
+def body(with_agreement=True):
     env = spice.environment()
     env["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     fit = fit_corner(env)
@@ -230,9 +230,12 @@ def body():
         "latch_sigma_mv": fit.latch_offset_mv.sigma,
     }
     values.update({f"step{bit}_mv": step for bit, step in enumerate(fit.bit_steps_mv)})
-    values.update(agreement(env, fit))
+    if with_agreement:
+        values.update(agreement(env, fit))
     spice.report(values)
 
 
 if __name__ == "__main__":
-    spice.main(body)
+    if sys.argv[1:] not in ([], ["--yield-only"]):
+        sys.exit("usage: model_bench.py [--yield-only]")
+    spice.main(lambda: body(with_agreement=not sys.argv[1:]))

@@ -21,6 +21,7 @@ NETLISTS = {"schematic": "schematic", "layout": "extracted"}
 ROW_SOURCES = {"code_agreement": "model against a transistor calibration on the {netlists}"}
 SOURCES = {
     "model": "model, fitted to block runs on the {netlists}",
+    "model_yield": "model, fitted to block runs on the {netlists}",
     "distortion": "model, fitted to DC sweeps on the {netlists}",
     "logic": "RTL in Verilator and Icarus",
     "flow": "OpenROAD flow on sky130_fd_sc_hd",
