@@ -105,5 +105,7 @@ def alter_controls(levels, vdd):
 
 def held_deck(env, title, detector, levels):
     """The core with its controls held, the bench's sources, the given detector and the ADC load, up to .control."""
+    # signoff's HSPICE mode solves every operating point from a cold start, where Newton never
+    # settles the closed loops, so go straight to gmin stepping, which starts from zero regardless
     return (preamble(env, title) + BENCH_SOURCES + detector
-            + control_sources(levels) + CORE + "\n" + ADC_LOAD)
+            + control_sources(levels) + CORE + "\n" + ADC_LOAD + ".option noopiter\n")

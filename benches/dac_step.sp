@@ -51,6 +51,10 @@ xload_post ib_post ib_post vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.
 xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_drv ib_drv ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* signoff's HSPICE mode solves every operating point from a cold start, where Newton never
+* settles the closed loops, so go straight to gmin stepping, which starts from zero regardless
+.option noopiter
+
 .control
 set num_threads=1
 save v(pre_out) v(vdd)

@@ -42,19 +42,22 @@ xladder vdd 0 post_out vref fb high low low low low high high high pelreadout_la
 xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_drv ib_drv ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* signoff's HSPICE mode solves every operating point from a cold start, where Newton never
+* settles the closed loops, so go straight to gmin stepping, which starts from zero regardless
+.option noopiter
+
 .control
 set num_threads=1
 save v(pre_out) v(vref)
-dc Vdiff -0.02 0.02 0.02
-let out_low = v(pre_out)[0]
-let out_zero = v(pre_out)[1]
-let out_high = v(pre_out)[2]
-let ref_zero = v(vref)[1]
 
-let offset_mv = 1000 * (out_zero - ref_zero) / 4
-let gain = (out_high - out_low) / 0.04
-let gain_error_pct = 100 * (gain / 4 - 1)
+* offset first, so that a run that needs only the offset can stop there
+op
+let offset_mv = 1000 * (v(pre_out) - v(vref)) / 4
 echo "offset_mv = $&offset_mv"
+
+dc Vdiff -0.02 0.02 0.04
+let gain = (v(pre_out)[1] - v(pre_out)[0]) / 0.04
+let gain_error_pct = 100 * (gain / 4 - 1)
 echo "gain_error_pct = $&gain_error_pct"
 rusage time
 .endc

@@ -38,6 +38,10 @@ xadc_n out vdd adc_top 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xadc_p out 0 adc_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xadc_c adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* signoff's HSPICE mode solves every operating point from a cold start, where Newton never
+* settles the closed loops, so go straight to gmin stepping, which starts from zero regardless
+.option noopiter
+
 .control
 set num_threads=1
 save v(xcore.filt_out) v(vref)

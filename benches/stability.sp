@@ -45,6 +45,10 @@ xadc_c adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * the tuner is idle in reset
 xtune vdd 0 vref high low low high high low low high ramp half pelreadout_rctune
 
+* signoff's HSPICE mode solves every operating point from a cold start, where Newton never
+* settles the closed loops, so go straight to gmin stepping, which starts from zero regardless
+.option noopiter
+
 .control
 set num_threads=1
 
