@@ -45,18 +45,28 @@ def corner_header(env, seed=None):
     return path
 
 
-def bench_deck(env, name, header):
-    """One of the project's deck benches, given the corner's models and cells as signoff would."""
+def bench_deck(env, name, header, stop_after=()):
+    """One of the project's deck benches, given the corner's models and cells as signoff would.
+
+    With stop_after, the deck ends once it has printed those figures, and runs no analysis after them.
+    """
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    if stop_after:
+        printed = [index for index, line in enumerate(lines)
+                   for figure in stop_after if line.strip().startswith(f'echo "{figure} = ')]
+        if len(printed) != len(stop_after):
+            raise BenchError(f"{name}.sp does not print each of {', '.join(stop_after)} once")
+        lines = lines[:max(printed) + 1] + ["rusage time", ".endc", ".end"]
     core = ".include cells/pelreadout_core.spice"
     body = [f".include {ROOT / 'cells' / 'pelreadout_core.spice'}" if line.strip() == core else line
             for line in lines[1:]]
     return "\n".join([lines[0], f".include {header}", f".include {env['netlist']}"] + body) + "\n"
 
 
-def run_bench(env, name, outputs, seed=None):
+def run_bench(env, name, outputs, seed=None, stop=False):
+    """Figures of a deck bench, and with stop, no analysis after the last of them."""
     label = name if seed is None else f"{name}_seed{seed}"
-    deck = bench_deck(env, name, corner_header(env, seed))
+    deck = bench_deck(env, name, corner_header(env, seed), outputs if stop else ())
     return spice.figures(spice.run(deck, env["folder"], label), outputs)
 
 
@@ -88,7 +98,9 @@ def fit_corner(env):
     to_input = 4 / preamp_gain
     preamp_offsets, opamp_offsets, latch_offsets = [], [], []
     for seed in MISMATCH_SEEDS:
-        preamp_offsets.append(run_bench(env, "offset_preamp", ["offset_mv"], seed)["offset_mv"] * to_input)
+        # the seeds' gains are not used, so their runs end after the offset
+        offset = run_bench(env, "offset_preamp", ["offset_mv"], seed, stop=True)["offset_mv"]
+        preamp_offsets.append(offset * to_input)
         opamp_offsets.append(run_bench(env, "offset_driver", ["offset_mv"], seed)["offset_mv"])
         latch_offsets.append(run_bench(env, "offset_latch", ["offset_mv"], seed)["offset_mv"])
 

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from model_bench import agreement_seed
+from model_bench import agreement_seed, bench_deck
 from spice import BenchError
+
+ENV = {"netlist": "/netlist.spice", "folder": Path("/unused")}
 
 
 def test_first_seed_in_the_window_wins_in_either_order():
@@ -47,3 +51,20 @@ def test_levels_are_read_only_up_to_the_chosen_seed():
     assert agreement_seed(levels()) == (110, 2.3)
     assert asked == [110]
 
+
+
+def test_deck_stops_after_the_figures_asked_for():
+    deck = bench_deck(ENV, "offset_preamp", "/header.spice", ["offset_mv"])
+    control = deck[deck.index(".control"):]
+    assert "\nop\n" in control and "dc Vdiff" not in control and "gain_error_pct" not in control
+    assert control.endswith('echo "offset_mv = $&offset_mv"\nrusage time\n.endc\n.end\n')
+
+
+def test_whole_deck_without_a_stop():
+    deck = bench_deck(ENV, "offset_preamp", "/header.spice")
+    assert "dc Vdiff -0.02 0.02 0.04" in deck and 'echo "gain_error_pct = ' in deck
+
+
+def test_stop_at_a_figure_the_deck_does_not_print_fails():
+    with pytest.raises(BenchError):
+        bench_deck(ENV, "offset_preamp", "/header.spice", ["offset_uv"])
