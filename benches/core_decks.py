@@ -74,6 +74,7 @@ meas tran level0 find v(f0) at=10.8u
 meas tran supply find v(vdd) at=10.8u
 let ftrim_found = 2 * floor(level1 / supply + 0.5) + floor(level0 / supply + 0.5)
 echo "ftrim_found = $&ftrim_found"
+rusage time
 .endc
 .end
 """
@@ -104,5 +105,7 @@ def alter_controls(levels, vdd):
 
 def held_deck(env, title, detector, levels):
     """The core with its controls held, the bench's sources, the given detector and the ADC load, up to .control."""
+    # signoff's HSPICE mode solves every operating point from a cold start, where Newton never
+    # settles the closed loops, so go straight to gmin stepping, which starts from zero regardless
     return (preamble(env, title) + BENCH_SOURCES + detector
-            + control_sources(levels) + CORE + "\n" + ADC_LOAD)
+            + control_sources(levels) + CORE + "\n" + ADC_LOAD + ".option noopiter\n")

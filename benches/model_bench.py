@@ -1,6 +1,7 @@
 """Calibration model fitted at one corner, its yield over 1000 draws, and its code against the transistors."""
 
 import json
+import math
 import os
 import re
 import sys
@@ -19,8 +20,10 @@ MISMATCH_SEEDS = range(1, 31)
 DRAWS = 1000
 DRAW_SEED = 1
 
-# 2 to 3 mV before trim at every corner, from a scan of the pretrim deck (design notes)
-AGREEMENT_SEED = 110
+# seeds that gave 2 to 3 mV before trim in a scan of the pretrim deck (design notes), the
+# likeliest first, because each one tried costs a DC run of the whole chain
+AGREEMENT_SEEDS = (110, 46, 72, 102, 109, 127, 33)
+AGREEMENT_WINDOW_MV = (2.0, 3.0)
 
 RELEASE_US = 12.2
 CLOCK_US = 1.0
@@ -42,18 +45,28 @@ def corner_header(env, seed=None):
     return path
 
 
-def bench_deck(env, name, header):
-    """One of the project's deck benches, given the corner's models and cells as signoff would."""
+def bench_deck(env, name, header, stop_after=()):
+    """One of the project's deck benches, given the corner's models and cells as signoff would.
+
+    With stop_after, the deck ends once it has printed those figures, and runs no analysis after them.
+    """
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    if stop_after:
+        printed = [index for index, line in enumerate(lines)
+                   for figure in stop_after if line.strip().startswith(f'echo "{figure} = ')]
+        if len(printed) != len(stop_after):
+            raise BenchError(f"{name}.sp does not print each of {', '.join(stop_after)} once")
+        lines = lines[:max(printed) + 1] + ["rusage time", ".endc", ".end"]
     core = ".include cells/pelreadout_core.spice"
     body = [f".include {ROOT / 'cells' / 'pelreadout_core.spice'}" if line.strip() == core else line
             for line in lines[1:]]
     return "\n".join([lines[0], f".include {header}", f".include {env['netlist']}"] + body) + "\n"
 
 
-def run_bench(env, name, outputs, seed=None):
+def run_bench(env, name, outputs, seed=None, stop=False):
+    """Figures of a deck bench, and with stop, no analysis after the last of them."""
     label = name if seed is None else f"{name}_seed{seed}"
-    deck = bench_deck(env, name, corner_header(env, seed))
+    deck = bench_deck(env, name, corner_header(env, seed), outputs if stop else ())
     return spice.figures(spice.run(deck, env["folder"], label), outputs)
 
 
@@ -70,7 +83,7 @@ def chain_gains(env):
             + "dc Vdiff -8m 8m 16m\n"
             + "let chain_gain16 = (v(out)[1] - v(out)[0]) / 16m\n"
             + 'echo "chain_gain16 = $&chain_gain16"\n'
-            + ".endc\n.end\n")
+            + "rusage time\n.endc\n.end\n")
     return spice.figures(spice.run(deck, env["folder"], "chain_gain"), ["chain_gain32", "chain_gain16"])
 
 
@@ -85,7 +98,9 @@ def fit_corner(env):
     to_input = 4 / preamp_gain
     preamp_offsets, opamp_offsets, latch_offsets = [], [], []
     for seed in MISMATCH_SEEDS:
-        preamp_offsets.append(run_bench(env, "offset_preamp", ["offset_mv"], seed)["offset_mv"] * to_input)
+        # the seeds' gains are not used, so their runs end after the offset
+        offset = run_bench(env, "offset_preamp", ["offset_mv"], seed, stop=True)["offset_mv"]
+        preamp_offsets.append(offset * to_input)
         opamp_offsets.append(run_bench(env, "offset_driver", ["offset_mv"], seed)["offset_mv"])
         latch_offsets.append(run_bench(env, "offset_latch", ["offset_mv"], seed)["offset_mv"])
 
@@ -151,18 +166,37 @@ rusage time
 """
 
 
+def agreement_seed(levels):
+    """The first seed whose pre-trim level lies in the window in magnitude, from (seed, level in mV) pairs."""
+    low, high = AGREEMENT_WINDOW_MV
+    for seed, level in levels:
+        if isinstance(level, bool) or not isinstance(level, (int, float)) or not math.isfinite(level):
+            raise BenchError(f"seed {seed} has no pre-trim level but {level!r}")
+        if low <= abs(level) <= high:
+            return seed, level
+    raise BenchError(f"no agreement seed lies between {low:g} and {high:g} mV before trim")
+
+
+def pretrim_levels(env, fit):
+    """Each candidate seed's offset before trim at the input, one pretrim run when it is asked for."""
+    for seed in AGREEMENT_SEEDS:
+        offset = run_bench(env, "pretrim", ["offset_mv"], seed)["offset_mv"]
+
+        # the pre-trim deck refers to a nominal gain of 32
+        yield seed, offset * 32 / fit.chain_gain32
+
+
 def agreement(env, fit):
-    header = corner_header(env, AGREEMENT_SEED)
-    pretrim = run_bench(env, "pretrim", ["offset_mv"], AGREEMENT_SEED)["offset_mv"]
+    seed, pretrim_mv = agreement_seed(pretrim_levels(env, fit))
+    header = corner_header(env, seed)
     transistors = spice.figures(spice.run(agreement_deck(env, header), env["folder"], "agreement"),
                                 ["pretrim_tran_mv", "done_high", "trim_code"])
     if transistors["done_high"] != 1:
         raise BenchError("the calibration transient ended without done")
 
-    # the pre-trim deck refers to a nominal gain of 32
-    pretrim_mv = pretrim * 32 / fit.chain_gain32
     model_code = calibration.predicted_code(fit, pretrim_mv)
-    return {"pretrim_mv": pretrim_mv,
+    return {"agreement_seed": seed,
+            "pretrim_mv": pretrim_mv,
             "pretrim_tran_mv": transistors["pretrim_tran_mv"] * 32 / fit.chain_gain32,
             "model_code": model_code,
             "transistor_code": transistors["trim_code"],
@@ -186,7 +220,7 @@ def write_fit(env, fit, result):
                header=f"residual at gain 16 after calibration, mV, {DRAWS} draws, seed {DRAW_SEED}")
 
 
-def body():
+def body(with_agreement=True):
     env = spice.environment()
     env["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     fit = fit_corner(env)
@@ -208,9 +242,12 @@ def body():
         "latch_sigma_mv": fit.latch_offset_mv.sigma,
     }
     values.update({f"step{bit}_mv": step for bit, step in enumerate(fit.bit_steps_mv)})
-    values.update(agreement(env, fit))
+    if with_agreement:
+        values.update(agreement(env, fit))
     spice.report(values)
 
 
 if __name__ == "__main__":
-    spice.main(body)
+    if sys.argv[1:] not in ([], ["--yield-only"]):
+        sys.exit("usage: model_bench.py [--yield-only]")
+    spice.main(lambda: body(with_agreement=not sys.argv[1:]))
