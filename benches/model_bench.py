@@ -20,9 +20,9 @@ MISMATCH_SEEDS = range(1, 31)
 DRAWS = 1000
 DRAW_SEED = 1
 
-# seeds that gave 2 to 3 mV before trim in a scan of the pretrim deck (design notes), the
-# likeliest first, because each one tried costs a DC run of the whole chain
-AGREEMENT_SEEDS = (110, 46, 72, 102, 109, 127, 33)
+# seeds that gave 2 to 3 mV before trim in scans of the pretrim deck (design notes), the
+# likeliest on the present netlists first, because each one tried costs a DC run of the chain
+AGREEMENT_SEEDS = (97, 88, 110, 46, 72, 102, 109, 127, 33)
 AGREEMENT_WINDOW_MV = (2.0, 3.0)
 
 RELEASE_US = 12.2
