@@ -637,7 +637,10 @@ The calibration of a whole channel takes a transistor transient of several minut
 yield over many mismatch draws comes from a model in ``model/calibration.py``. The model
 bench fits it at each corner from block runs on the same netlists as the other benches (the
 preamp and DAC extracted), runs the controller's search on 1000 draws, and checks its final
-code against one transistor calibration.
+code against one transistor calibration. The model_yield bench runs the same fit and draws
+without the calibration transient. Its row, model_yield, holds the yield to at least 95% at
+every corner like calibration_yield, and is the row that the DAC-weight fault must fail, so
+that the fault's rerun at five corners needs no whole-channel transient.
 
 Offsets are in mV at the channel's input. The level that the offset latch sees during the
 search, and the offset left at gain 16 once the channel is released, are
@@ -680,12 +683,15 @@ Each draw takes V_pre, V_post, V_filt, V_drv and V_latch from normal distributio
 fitted means and sigmas, with a fixed seed for the draws. The DAC's steps are the nominal
 ones, so its unit mismatch enters only through the preamp's offset at the mid code.
 
-The agreement run calibrates the whole channel with the controller at mismatch seed 110,
-whose offset before trim is +2.2 to +2.4 mV at every corner (how it was found is in the
-design notes). A DC run of the pretrim deck at the same seed gives the model that offset,
-and the model's code is compared with the transistors'. The latch's own offset at that seed
-is not known to the model, which takes the mean, so a difference of one code is expected
-where the level lies near a decision.
+The agreement run calibrates the whole channel with the controller at a mismatch seed whose
+offset before trim lies between 2 and 3 mV in magnitude. The bench runs the pretrim deck at
+the seeds 110, 46, 72, 102, 109, 127 and 33 in that order, takes the first one whose
+offset, referred to the input through the measured chain gain, lies in that window at the
+corner being run, and prints it as agreement_seed (how the list was found is in the design
+notes). In the run of the tables below the seed was 110 at every corner, at +2.2 to +2.4
+mV. The same DC run gives the model that offset, and the model's code is compared with the
+transistors'. The latch's own offset at that seed is not known to the model, which takes
+the mean, so a difference of one code is expected where the level lies near a decision.
 
 The fitted values and figures below were printed by ``doc/results.py`` from the model bench
 of the run in the performance table.
@@ -1086,16 +1092,13 @@ Limitations
   carries substrate noise.
 - Only the preamp and the trim DAC are drawn. Every other block is simulated from its
   schematic with estimated wire loads, and extraction is capacitance only.
-- In the run above the extracted preamp held every finger as a device, so each
-  whole-channel transient took more than the 3 minutes of CPU that the CI budget assumed.
-  Each channel transient took 244 to 337 s, the frame 493 s and the model's calibration
-  transient 131 to 170 s, and the whole CI run took 53 minutes against the 30 it aims at,
-  30 of them in the faults, where the model bench reruns at every corner under the DAC
-  fault. With parallel fingers merged the channel transient at tt takes about a third of
-  the CPU it takes on Magic's netlist, near that of the schematic (design notes, section
-  "Benches").
+- CPU_BULLET
+- ngspice solves every DC point from a cold start in signoff's compatibility mode and finds
+  it by gmin stepping, about 500 iterations of the whole netlist (design notes, section "DC
+  points in the kit's compatibility mode").
 - The controller's flow times both Liberty corners with one parasitic extraction, and its
   input and output delays are read from the core and the benches, not from a system
   budget.
-- The agreement seed holds for the netlists it was found on. A change to a cell or a layout
-  calls for a new scan.
+- The agreement seeds were found by a scan on the netlists of the time. A change to a cell
+  or a layout reorders the mismatch draws and can move all seven out of the 2 to 3 mV
+  window, and the model bench then fails until the scan is made again.

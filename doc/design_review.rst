@@ -89,8 +89,8 @@ First review
    * - R12
      - The count of whole-channel transients for a CI run was too low.
      - minor
-     - Each transient stays under 3 minutes of CPU.
-     - CI prints the CPU time of each channel transient
+     - Each whole-channel transient is budgeted 120 s of CPU.
+     - CI's CPU report, which prints every bench's CPU and flags each transient over 120 s
 
 Second review
 -------------
@@ -125,9 +125,10 @@ Second review
      - serious
      - The agreement run carries a known pre-trim offset of 2 to 3 mV at every corner,
        and the model is given the same offset.
-     - code_agreement row of the model bench, with seed 110 (+2.2 to +2.4 mV before trim
-       at every corner in the clean-clone CI run of 0911e7d, preamp and DAC extracted), and
-       the DAC weight fault, which the model's yield row catches
+     - code_agreement row of the model bench, at the first seed of a fixed list that lies
+       between 2 and 3 mV before trim (seed 110, +2.2 to +2.4 mV at every corner in the
+       clean-clone CI run of 0911e7d, preamp and DAC extracted), and the DAC weight fault,
+       which the model_yield row catches
 
 Review of the revised preamp
 ----------------------------

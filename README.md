@@ -92,9 +92,15 @@ bench), and the drawn blocks' own configurations `signoff/pelreadout_preamp.toml
 and the DAC's missing-unit layout fault caught by LVS). The stretch row thd_gain8 is printed
 and gates nothing. It is not met, set by the preamp's third harmonic, and `signoff/pending`
 lists it with the four changes tried, none of which met it within the noise and power rows. Each whole-channel transient took 244 to 337 s of CPU and the frame 493 s, over
-the 3 minutes a transient that the CI budget assumed, because the extracted preamp holds
+the 120 s a transient that the CI budget allows, because the extracted preamp holds
 every finger as a device, and the whole `.ci/run` took 53 minutes against the 30 it aims
 at. Its 122 tests passed.
+
+CI aims at 60 minutes of CPU, so that it ends within 30 minutes on two cores. At its end
+`.ci/run` prints its own CPU and that of its children, and `benches/cpu_report.py` prints the
+analysis CPU of every bench and corner of the signoff run, summed from the ngspice logs, with
+each whole-channel transient over 120 s flagged. Neither gates CI, but a log without its CPU
+line fails the report.
 
 ## Use
 
