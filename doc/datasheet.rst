@@ -1092,7 +1092,7 @@ Limitations
   carries substrate noise.
 - Only the preamp and the trim DAC are drawn. Every other block is simulated from its
   schematic with estimated wire loads, and extraction is capacitance only.
-- CPU_BULLET
+- The whole CI run takes more CPU than the 60 minutes that CI aims at (README, section "Results").
 - ngspice solves every DC point from a cold start in signoff's compatibility mode and finds
   it by gmin stepping, about 500 iterations of the whole netlist (design notes, section "DC
   points in the kit's compatibility mode").
