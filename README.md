@@ -22,7 +22,8 @@ non-inverting op-amp with ladder taps for gains of 2, 4, 6 and 8, and the filter
 Sallen-Key section. Every analog block is a hand-written SPICE subcircuit of SKY130 devices
 in `cells/`, and the controller is SystemVerilog in `rtl/`, run inside ngspice through
 d_cosim and Verilator. The preamp and the trim DAC are drawn by Magic Tcl scripts in
-`layout/`, and the channel is simulated with their extracted netlists.
+`layout/`, and the channel is simulated with their extracted netlists, in which parallel
+fingers are merged into one device.
 
 ## Results
 
@@ -115,15 +116,17 @@ Other targets: `make layout` draws the blocks that have layouts under `build/lay
 `make merged` writes their extractions with parallel fingers merged under `build/merged/`,
 which every configuration simulates (`-D merged=` on `signoff` simulates Magic's own),
 `make noise-table CORNER=ss_hot` prints the output noise of each block and of the largest
-devices at one corner, `make crossings` runs the short benches at the crossings of the
-specification's ranges that the locked corners leave out, `make thd-check` checks the
+devices at one corner, `make crossings` runs the short benches at the 26 crossings of the
+specification's ranges that the locked corners leave out (`JOBS=4` for four workers), the mixed
+processes sf and fs among them, `make thd-check` checks the
 distortion model against a 1 ms transistor transient with a 100 kHz sine at tt and 1.62 V
 (both outside CI), and `make flow` takes the controller through the stock OpenROAD flow into
 `build/flow/` and prints its route violations, slacks and derate.
 
 Sign-off uses `signoff`, the machine's sign-off command, which the project needs and does
-not contain: `signoff run signoff/pelreadout.toml`. Only a last line of SIGNOFF PASS is
-signed off. Items not yet met stand in `signoff/pending`, and `.ci/run` prints them.
+not contain: `signoff run signoff/pelreadout.toml`, and likewise each other configuration in
+`signoff/` (the files `*.limits.toml` and `*.shared.toml` are included by them, not run).
+Only a last line of SIGNOFF PASS is signed off. Items not yet met stand in `signoff/pending`, and `.ci/run` prints them.
 
 The project also needs ngspice with d_cosim and `ngspice vlnggen`, Verilator, Icarus Verilog, Magic, GNU make,
 OpenROAD Flow Scripts under `$FLOW_HOME` (with Yosys's built-in slang reader),
