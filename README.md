@@ -27,46 +27,44 @@ fingers are merged into one device.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 0911e7d on
-2026-12-25, which ran `signoff run` on every configuration in `signoff/`. The last column
-says where each figure comes from. The preamp and the trim DAC were simulated from their
-extracted layouts (capacitance only) and every other block from its schematic. The model
-rows come from the calibration and distortion models fitted to block runs on those
-netlists, the logic rows from simulations of the RTL, and the flow rows from the routed
-controller. The corners are those of the specification: tt at 1.8 V and 27 C; ss_hot and
-ff_hot at 1.62 V and 85 C and ss_cold at 1.62 V and -20 C, all three with high resistors and
-capacitors; ff_cold at 1.98 V and -20 C with low ones. The input common mode is 0.35 V at tt,
-0.5 V at ss_cold and 0.2 V elsewhere, and the THD row is taken at 1.62 V. Rows with samples
-give the sigma of 30 fixed-seed mismatch samples, and offset_calibrated_mismatch the worst
-of 5. Output noise is an estimate from .noise with the controls held. The table was printed
-by `doc/results.py` from that run. A later clean-clone run, of commit b99c7c4, whose cells,
-benches and RTL are those of 0911e7d, printed the same table and ended in SIGNOFF PASS
-on all three configurations.
+The figures below come from one run of `.ci/run` in a clean clone of commit 1c54d49 on
+2026-12-25, with CI=true and an empty HOME, which ran `signoff run` on every configuration in
+`signoff/`. The last column says where each figure comes from. The preamp and the trim DAC
+were simulated from their extracted layouts (capacitance only, parallel fingers merged) and
+every other block from its schematic. The model rows come from the calibration and
+distortion models fitted to block runs on those netlists, the logic rows from simulations of
+the RTL, and the flow rows from the routed controller. The corners are those of the
+specification: tt at 1.8 V and 27 C; ss_hot and ff_hot at 1.62 V and 85 C and ss_cold at
+1.62 V and -20 C, all three with high resistors and capacitors; ff_cold at 1.98 V and -20 C
+with low ones. The input common mode is 0.35 V at tt, 0.5 V at ss_cold and 0.2 V elsewhere,
+and the THD row is taken at 1.62 V. Rows with samples give the sigma of 30 fixed-seed
+mismatch samples, and offset_calibrated_mismatch the worst of 5. Output noise is an estimate
+from .noise with the controls held. The table was printed by `doc/results.py` from that run.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
-| noise_gain16 | at most 230 | uV | 178.1 | 200.2 | 161.5 | 200.9 | 156.4 | schematic, preamp and trimdac extracted |
-| bandwidth_gain8 | 0.75 to 1.3 | MHz | 0.9953 | 0.9312 | 0.9822 | 0.9103 | 0.9861 | schematic, preamp and trimdac extracted |
-| bandwidth_gain16 | 0.75 to 1.3 | MHz | 0.9947 | 0.9302 | 0.9814 | 0.9092 | 0.9859 | schematic, preamp and trimdac extracted |
-| bandwidth_gain24 | 0.75 to 1.3 | MHz | 0.9933 | 0.9281 | 0.9798 | 0.9071 | 0.9852 | schematic, preamp and trimdac extracted |
-| bandwidth_gain32 | 0.75 to 1.3 | MHz | 0.9911 | 0.925 | 0.9774 | 0.9041 | 0.9841 | schematic, preamp and trimdac extracted |
-| gain_error_gain8 | -1.5 to 1.5 | % | 0.1277 | 0.2112 | -0.1767 | -0.7432 | 0.3593 | schematic, preamp and trimdac extracted |
-| gain_error_gain16 | -1.5 to 1.5 | % | 0.109 | 0.1875 | -0.1933 | -0.7701 | 0.3431 | schematic, preamp and trimdac extracted |
-| gain_error_gain24 | -1.5 to 1.5 | % | 0.09045 | 0.1638 | -0.2098 | -0.797 | 0.327 | schematic, preamp and trimdac extracted |
-| gain_error_gain32 | -1.5 to 1.5 | % | 0.07188 | 0.1401 | -0.2263 | -0.8237 | 0.3108 | schematic, preamp and trimdac extracted |
-| offset_calibrated | -0.6 to 0.6 | mV | -0.009104 | -0.01479 | -0.101 | -0.08333 | 0.005103 | schematic, preamp and trimdac extracted |
-| offset_calibrated_mismatch | -0.6 to 0.6 | mV | 0.1818 |  |  |  |  | schematic, preamp and trimdac extracted |
+| noise_gain16 | at most 230 | uV | 175.3 | 196.4 | 159.1 | 196.3 | 153.9 | schematic, preamp and trimdac extracted |
+| bandwidth_gain8 | 0.75 to 1.3 | MHz | 0.9958 | 0.9321 | 0.982 | 0.9112 | 0.9865 | schematic, preamp and trimdac extracted |
+| bandwidth_gain16 | 0.75 to 1.3 | MHz | 0.9952 | 0.9311 | 0.9812 | 0.9101 | 0.9863 | schematic, preamp and trimdac extracted |
+| bandwidth_gain24 | 0.75 to 1.3 | MHz | 0.9938 | 0.9289 | 0.9796 | 0.908 | 0.9856 | schematic, preamp and trimdac extracted |
+| bandwidth_gain32 | 0.75 to 1.3 | MHz | 0.9917 | 0.9259 | 0.9772 | 0.905 | 0.9845 | schematic, preamp and trimdac extracted |
+| gain_error_gain8 | -1.5 to 1.5 | % | 0.02859 | 0.2136 | -0.4226 | -0.2974 | 0.2849 | schematic, preamp and trimdac extracted |
+| gain_error_gain16 | -1.5 to 1.5 | % | 0.009996 | 0.1898 | -0.439 | -0.3244 | 0.2687 | schematic, preamp and trimdac extracted |
+| gain_error_gain24 | -1.5 to 1.5 | % | -0.008562 | 0.1662 | -0.4555 | -0.3514 | 0.2526 | schematic, preamp and trimdac extracted |
+| gain_error_gain32 | -1.5 to 1.5 | % | -0.02709 | 0.1425 | -0.4719 | -0.3782 | 0.2364 | schematic, preamp and trimdac extracted |
+| offset_calibrated | -0.6 to 0.6 | mV | -0.07466 | -0.07825 | -0.01919 | -0.1621 | -0.05221 | schematic, preamp and trimdac extracted |
+| offset_calibrated_mismatch | -0.6 to 0.6 | mV | -0.2878 |  |  |  |  | schematic, preamp and trimdac extracted |
 | done_clocks | at most 40 | clocks | 32 | 32 | 32 | 32 | 32 | schematic, preamp and trimdac extracted |
-| step_gain | -2 to 2 | % | 0.3674 | 0.381 | 0.0792 | -0.6206 | 0.6828 | schematic, preamp and trimdac extracted |
-| frame | at most 2 | % | 1.687 |  |  |  |  | schematic, preamp and trimdac extracted |
-| power | at most 4.5 | mW | 4.076 |  |  |  |  | schematic, preamp and trimdac extracted |
+| step_gain | -2 to 2 | % | 0.2789 | 0.3908 | -0.1517 | -0.1579 | 0.6236 | schematic, preamp and trimdac extracted |
+| frame | at most 2 | % | 1.631 |  |  |  |  | schematic, preamp and trimdac extracted |
+| power | at most 4.5 | mW | 4.062 |  |  |  |  | schematic, preamp and trimdac extracted |
 | calibration_yield | at least 95 | % | 100 | 100 | 100 | 100 | 100 | model, fitted to block runs on the schematic, preamp and trimdac extracted |
 | code_agreement | -1 to 1 | codes | 0 | 0 | 0 | 0 | 0 | model against a transistor calibration on the schematic, preamp and trimdac extracted |
-| thd_gain8 | at most -66 | dBc | -50.56 | -52.94 | -50.12 | -53.12 | -48.14 | model, fitted to DC sweeps on the schematic, preamp and trimdac extracted |
-| phase_margin_preamp | at least 55 | deg | 67.98 | 71.76 | 75.06 | 72.7 | 64.99 | schematic, preamp and trimdac extracted |
-| phase_margin_postamp | at least 55 | deg | 78.01 | 81.03 | 80.94 | 83.94 | 73.49 | schematic, preamp and trimdac extracted |
-| phase_margin_filter | at least 55 | deg | 82.77 | 89.95 | 76.39 | 91.76 | 75.2 | schematic, preamp and trimdac extracted |
-| phase_margin_driver | at least 55 | deg | 87.81 | 94.47 | 75.96 | 96.05 | 67.89 | schematic, preamp and trimdac extracted |
+| thd_gain8 | at most -66 | dBc | -50.21 | -52.65 | -49.66 | -53.29 | -47.77 | model, fitted to DC sweeps on the schematic, preamp and trimdac extracted |
+| phase_margin_preamp | at least 55 | deg | 67.24 | 70.4 | 74.61 | 71.14 | 64.41 | schematic, preamp and trimdac extracted |
+| phase_margin_postamp | at least 55 | deg | 78.02 | 81.04 | 80.96 | 83.94 | 73.5 | schematic, preamp and trimdac extracted |
+| phase_margin_filter | at least 55 | deg | 82.77 | 89.95 | 76.38 | 91.76 | 75.2 | schematic, preamp and trimdac extracted |
+| phase_margin_driver | at least 55 | deg | 87.79 | 94.46 | 75.95 | 96.06 | 67.87 | schematic, preamp and trimdac extracted |
 | logic_bench | at most 0 | failures | 0 |  |  |  |  | RTL in Verilator and Icarus |
 | logic_reset | at most 0 | outputs | 0 |  |  |  |  | RTL in Verilator and Icarus |
 | route_violations | at most 0 | violations | 0 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
@@ -75,33 +73,42 @@ on all three configurations.
 | setup_slack_fast | at least 0 | ns | 499.2 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
 | hold_slack_fast | at least 0 | ns | 0.2948 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
 | timing_derate | at least 5 | % | 5 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
-| noise_preamp | at most 170 | uV |  | 162.8 |  | 164 |  | schematic, preamp and trimdac extracted |
-| noise_chain | at most 105 | uV |  | 98.43 |  | 98.64 |  | schematic, preamp and trimdac extracted |
+| noise_preamp | at most 170 | uV |  | 158.3 |  | 158.5 |  | schematic, preamp and trimdac extracted |
+| noise_chain | at most 105 | uV |  | 98.2 |  | 98.28 |  | schematic, preamp and trimdac extracted |
 | follower_range | at most 5 | mV | 0.4571 | 0.8249 | 0.4498 | 1.239 | 0.3158 | schematic, preamp and trimdac extracted |
-| dac_half_span | at least 4.5 | mV | 4.943 | 4.735 | 4.805 | 5.86 | 4.745 | schematic, preamp and trimdac extracted |
-| pretrim_sigma | at most 1.125 (sigma of 30) | mV | 0.8668 | 0.9063 | 0.8731 | 0.9195 | 0.8221 | schematic, preamp and trimdac extracted |
-| preamp_offset_sigma | at most 1.06 (sigma of 30) | mV | 0.9533 |  |  |  |  | schematic, preamp and trimdac extracted |
-| preamp_gain_sigma | at most 0.5 (sigma of 30) | % | 0.1425 |  |  |  |  | schematic, preamp and trimdac extracted |
+| dac_half_span | at least 4.5 | mV | 5.055 | 4.86 | 4.858 | 6.001 | 4.851 | schematic, preamp and trimdac extracted |
+| pretrim_sigma | at most 1.125 (sigma of 30) | mV | 0.8284 | 0.869 | 0.8331 | 0.8743 | 0.7981 | schematic, preamp and trimdac extracted |
+| preamp_offset_sigma | at most 1.06 (sigma of 30) | mV | 1.007 |  |  |  |  | schematic, preamp and trimdac extracted |
+| preamp_gain_sigma | at most 0.5 (sigma of 30) | % | 0.2325 |  |  |  |  | schematic, preamp and trimdac extracted |
 | driver_offset_sigma | at most 2 (sigma of 30) | mV | 1.363 |  |  |  |  | schematic, preamp and trimdac extracted |
 | latch_offset_sigma | at most 4 (sigma of 30) | mV | 2.514 |  |  |  |  | schematic, preamp and trimdac extracted |
+| model_yield | at least 95 | % | 100 | 100 | 100 | 100 | 100 | model, fitted to block runs on the schematic, preamp and trimdac extracted |
 
-All three configurations ended in SIGNOFF PASS: `signoff/pelreadout.toml` (lock, 38 of 38
-rows at every corner, and the three planted faults caught: the ladder tap by
-gain_error_gain24, the DAC weight by the model's yield, the search polarity by the logic
-bench), and the drawn blocks' own configurations `signoff/pelreadout_preamp.toml` and
-`signoff/pelreadout_trimdac.toml` (zero DRC errors, LVS match, their rows on the extraction,
-and the DAC's missing-unit layout fault caught by LVS). The stretch row thd_gain8 is printed
-and gates nothing. It is not met, set by the preamp's third harmonic, and `signoff/pending`
-lists it with the four changes tried, none of which met it within the noise and power rows. Each whole-channel transient took 244 to 337 s of CPU and the frame 493 s, over
-the 120 s a transient that the CI budget allows, because the extracted preamp holds
-every finger as a device, and the whole `.ci/run` took 53 minutes against the 30 it aims
-at. Its 122 tests passed.
+All four configurations ended in SIGNOFF PASS. `signoff/pelreadout.toml` passed the lock, 39
+of 39 rows at every corner and the three planted faults: the ladder tap caught by
+gain_error_gain24 (-19.8 to -20.4%), the DAC weight by the model_yield row (74 to 81%), and
+the search polarity by the logic bench (365 failures). `signoff/pelreadout_mixed.toml` holds the
+channel's gain at the mixed process corners that the locked ones leave out: -0.947 to -0.870%
+at fs, 85 C, vcm 0.2 V and both supplies, and +0.882 to +0.938% at sf, -20 C, high passives,
+1.62 V and vcm 0.2 V. The drawn blocks' own configurations `signoff/pelreadout_preamp.toml`
+and `signoff/pelreadout_trimdac.toml` passed with zero DRC errors, an LVS match, their rows
+on the extraction, the preamp's area goal (38,536 um2 against 40,000) and the DAC's
+missing-unit layout fault caught by LVS. The stretch row thd_gain8 is printed and gates
+nothing. It is out of reach, set by the preamp's third harmonic, and `signoff/pending` lists
+it with its best figure. The 153 tests passed.
 
-CI aims at 60 minutes of CPU, so that it ends within 30 minutes on two cores. At its end
-`.ci/run` prints its own CPU and that of its children, and `benches/cpu_report.py` prints the
-analysis CPU of every bench and corner of the signoff run, summed from the ngspice logs, with
-each whole-channel transient over 120 s flagged. Neither gates CI, but a log without its CPU
-line fails the report.
+The run took 186.7 minutes of CPU (bash's `times` at the end of `.ci/run`) and 41 minutes on
+8 cores, against the 60 minutes of CPU that CI aims at, so that it ends within 30 minutes on
+two cores. The CPU report summed 146 minutes of ngspice analysis: each whole-channel
+transient 213 to 241 s against its 120 s budget, the frame 356 s, the model bench 396 to
+539 s a corner (its calibration transient 96 to 113 s), the model_yield bench 268 to 341 s a
+corner and again under the DAC fault, and 287 s for the 30 offset_latch transients of the
+latch's own row. `signoff/pending` lists the target with these figures.
+
+At its end `.ci/run` prints its own CPU and that of its children, and
+`benches/cpu_report.py` prints the analysis CPU of every bench and corner of the signoff run,
+summed from the ngspice logs, with each whole-channel transient over 120 s flagged. Neither
+gates CI, but a log without its CPU line fails the report.
 
 ## Use
 
