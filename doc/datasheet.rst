@@ -197,20 +197,18 @@ to 30, and offset_calibrated_mismatch the seeds 1 to 5.
 Performance
 -----------
 
-The figures below come from one run of ``.ci/run`` in a clean clone of commit 0911e7d on
+The figures below come from one run of ``.ci/run`` in a clean clone of commit 1c54d49 on
 2026-12-25, which ran ``signoff run`` on every configuration in ``signoff/``. The last column
 says where each figure comes from. The preamp and the trim DAC were simulated from their
-extracted layouts (capacitance only) and every other block from its schematic with estimated
-wire loads. The model rows come from the model fitted to block runs on those netlists, the
-logic rows from simulations of the RTL, and the flow rows from the routed controller. Rows
-with samples give the sigma of 30 fixed-seed mismatch samples, and
+extracted layouts (capacitance only, parallel fingers merged) and every other block from its
+schematic with estimated wire loads. The model rows come from the model fitted to block runs
+on those netlists, the logic rows from simulations of the RTL, and the flow rows from the
+routed controller. Rows with samples give the sigma of 30 fixed-seed mismatch samples, and
 offset_calibrated_mismatch the worst of five. Output noise is an estimate from .noise with
 the controls held, because ngspice has no periodic noise analysis. ``doc/results.py``
-printed the table from that run. The run ended in SIGNOFF PASS on all three configurations,
+printed the table from that run. The run ended in SIGNOFF PASS on all four configurations,
 so every row of the specification is met at every corner except the stretch row of THD,
-which gates nothing and stays listed as unmet. A later clean-clone run, of commit b99c7c4,
-whose cells, benches and RTL are those of 0911e7d, printed the same table and ended in
-SIGNOFF PASS on all three configurations.
+which gates nothing and is out of reach.
 
 .. list-table::
    :header-rows: 1
@@ -227,101 +225,101 @@ SIGNOFF PASS on all three configurations.
    * - noise_gain16
      - at most 230
      - uV
-     - 178.1
-     - 200.2
-     - 161.5
-     - 200.9
-     - 156.4
+     - 175.3
+     - 196.4
+     - 159.1
+     - 196.3
+     - 153.9
      - schematic, preamp and trimdac extracted
    * - bandwidth_gain8
      - 0.75 to 1.3
      - MHz
-     - 0.9953
-     - 0.9312
-     - 0.9822
-     - 0.9103
-     - 0.9861
+     - 0.9958
+     - 0.9321
+     - 0.982
+     - 0.9112
+     - 0.9865
      - schematic, preamp and trimdac extracted
    * - bandwidth_gain16
      - 0.75 to 1.3
      - MHz
-     - 0.9947
-     - 0.9302
-     - 0.9814
-     - 0.9092
-     - 0.9859
+     - 0.9952
+     - 0.9311
+     - 0.9812
+     - 0.9101
+     - 0.9863
      - schematic, preamp and trimdac extracted
    * - bandwidth_gain24
      - 0.75 to 1.3
      - MHz
-     - 0.9933
-     - 0.9281
-     - 0.9798
-     - 0.9071
-     - 0.9852
+     - 0.9938
+     - 0.9289
+     - 0.9796
+     - 0.908
+     - 0.9856
      - schematic, preamp and trimdac extracted
    * - bandwidth_gain32
      - 0.75 to 1.3
      - MHz
-     - 0.9911
-     - 0.925
-     - 0.9774
-     - 0.9041
-     - 0.9841
+     - 0.9917
+     - 0.9259
+     - 0.9772
+     - 0.905
+     - 0.9845
      - schematic, preamp and trimdac extracted
    * - gain_error_gain8
      - -1.5 to 1.5
      - %
-     - 0.1277
-     - 0.2112
-     - -0.1767
-     - -0.7432
-     - 0.3593
+     - 0.02859
+     - 0.2136
+     - -0.4226
+     - -0.2974
+     - 0.2849
      - schematic, preamp and trimdac extracted
    * - gain_error_gain16
      - -1.5 to 1.5
      - %
-     - 0.109
-     - 0.1875
-     - -0.1933
-     - -0.7701
-     - 0.3431
+     - 0.009996
+     - 0.1898
+     - -0.439
+     - -0.3244
+     - 0.2687
      - schematic, preamp and trimdac extracted
    * - gain_error_gain24
      - -1.5 to 1.5
      - %
-     - 0.09045
-     - 0.1638
-     - -0.2098
-     - -0.797
-     - 0.327
+     - -0.008562
+     - 0.1662
+     - -0.4555
+     - -0.3514
+     - 0.2526
      - schematic, preamp and trimdac extracted
    * - gain_error_gain32
      - -1.5 to 1.5
      - %
-     - 0.07188
-     - 0.1401
-     - -0.2263
-     - -0.8237
-     - 0.3108
+     - -0.02709
+     - 0.1425
+     - -0.4719
+     - -0.3782
+     - 0.2364
      - schematic, preamp and trimdac extracted
    * - offset_calibrated
      - -0.6 to 0.6
      - mV
-     - -0.009104
-     - -0.01479
-     - -0.101
-     - -0.08333
-     - 0.005103
+     - -0.07466
+     - -0.07825
+     - -0.01919
+     - -0.1621
+     - -0.05221
      - schematic, preamp and trimdac extracted
    * - offset_calibrated_mismatch
      - -0.6 to 0.6
      - mV
-     - 0.1818
-     -
-     -
-     -
-     -
+     - -0.2878
+     - 
+     - 
+     - 
+     - 
      - schematic, preamp and trimdac extracted
    * - done_clocks
      - at most 40
@@ -335,29 +333,29 @@ SIGNOFF PASS on all three configurations.
    * - step_gain
      - -2 to 2
      - %
-     - 0.3674
-     - 0.381
-     - 0.0792
-     - -0.6206
-     - 0.6828
+     - 0.2789
+     - 0.3908
+     - -0.1517
+     - -0.1579
+     - 0.6236
      - schematic, preamp and trimdac extracted
    * - frame
      - at most 2
      - %
-     - 1.687
-     -
-     -
-     -
-     -
+     - 1.631
+     - 
+     - 
+     - 
+     - 
      - schematic, preamp and trimdac extracted
    * - power
      - at most 4.5
      - mW
-     - 4.076
-     -
-     -
-     -
-     -
+     - 4.062
+     - 
+     - 
+     - 
+     - 
      - schematic, preamp and trimdac extracted
    * - calibration_yield
      - at least 95
@@ -380,137 +378,137 @@ SIGNOFF PASS on all three configurations.
    * - thd_gain8
      - at most -66
      - dBc
-     - -50.56
-     - -52.94
-     - -50.12
-     - -53.12
-     - -48.14
+     - -50.21
+     - -52.65
+     - -49.66
+     - -53.29
+     - -47.77
      - model, fitted to DC sweeps on the schematic, preamp and trimdac extracted
    * - phase_margin_preamp
      - at least 55
      - deg
-     - 67.98
-     - 71.76
-     - 75.06
-     - 72.7
-     - 64.99
+     - 67.24
+     - 70.4
+     - 74.61
+     - 71.14
+     - 64.41
      - schematic, preamp and trimdac extracted
    * - phase_margin_postamp
      - at least 55
      - deg
-     - 78.01
-     - 81.03
-     - 80.94
+     - 78.02
+     - 81.04
+     - 80.96
      - 83.94
-     - 73.49
+     - 73.5
      - schematic, preamp and trimdac extracted
    * - phase_margin_filter
      - at least 55
      - deg
      - 82.77
      - 89.95
-     - 76.39
+     - 76.38
      - 91.76
      - 75.2
      - schematic, preamp and trimdac extracted
    * - phase_margin_driver
      - at least 55
      - deg
-     - 87.81
-     - 94.47
-     - 75.96
-     - 96.05
-     - 67.89
+     - 87.79
+     - 94.46
+     - 75.95
+     - 96.06
+     - 67.87
      - schematic, preamp and trimdac extracted
    * - logic_bench
      - at most 0
      - failures
      - 0
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - RTL in Verilator and Icarus
    * - logic_reset
      - at most 0
      - outputs
      - 0
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - RTL in Verilator and Icarus
    * - route_violations
      - at most 0
      - violations
      - 0
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - OpenROAD flow on sky130_fd_sc_hd
    * - setup_slack_slow
      - at least 0
      - ns
      - 497.4
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - OpenROAD flow on sky130_fd_sc_hd
    * - hold_slack_slow
      - at least 0
      - ns
      - 0.5523
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - OpenROAD flow on sky130_fd_sc_hd
    * - setup_slack_fast
      - at least 0
      - ns
      - 499.2
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - OpenROAD flow on sky130_fd_sc_hd
    * - hold_slack_fast
      - at least 0
      - ns
      - 0.2948
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - OpenROAD flow on sky130_fd_sc_hd
    * - timing_derate
      - at least 5
      - %
      - 5
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - OpenROAD flow on sky130_fd_sc_hd
    * - noise_preamp
      - at most 170
      - uV
-     -
-     - 162.8
-     -
-     - 164
-     -
+     - 
+     - 158.3
+     - 
+     - 158.5
+     - 
      - schematic, preamp and trimdac extracted
    * - noise_chain
      - at most 105
      - uV
-     -
-     - 98.43
-     -
-     - 98.64
-     -
+     - 
+     - 98.2
+     - 
+     - 98.28
+     - 
      - schematic, preamp and trimdac extracted
    * - follower_range
      - at most 5
@@ -524,66 +522,79 @@ SIGNOFF PASS on all three configurations.
    * - dac_half_span
      - at least 4.5
      - mV
-     - 4.943
-     - 4.735
-     - 4.805
-     - 5.86
-     - 4.745
+     - 5.055
+     - 4.86
+     - 4.858
+     - 6.001
+     - 4.851
      - schematic, preamp and trimdac extracted
    * - pretrim_sigma
      - at most 1.125 (sigma of 30)
      - mV
-     - 0.8668
-     - 0.9063
-     - 0.8731
-     - 0.9195
-     - 0.8221
+     - 0.8284
+     - 0.869
+     - 0.8331
+     - 0.8743
+     - 0.7981
      - schematic, preamp and trimdac extracted
    * - preamp_offset_sigma
      - at most 1.06 (sigma of 30)
      - mV
-     - 0.9533
-     -
-     -
-     -
-     -
+     - 1.007
+     - 
+     - 
+     - 
+     - 
      - schematic, preamp and trimdac extracted
    * - preamp_gain_sigma
      - at most 0.5 (sigma of 30)
      - %
-     - 0.1425
-     -
-     -
-     -
-     -
+     - 0.2325
+     - 
+     - 
+     - 
+     - 
      - schematic, preamp and trimdac extracted
    * - driver_offset_sigma
      - at most 2 (sigma of 30)
      - mV
      - 1.363
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - schematic, preamp and trimdac extracted
    * - latch_offset_sigma
      - at most 4 (sigma of 30)
      - mV
      - 2.514
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - schematic, preamp and trimdac extracted
+   * - model_yield
+     - at least 95
+     - %
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+     - model, fitted to block runs on the schematic, preamp and trimdac extracted
 
 The planted faults were each caught in the same run. A postamp tap on the wrong ladder node
-(``tests/faults/ladder_tap.patch``) moved gain_error_gain24 to -19.7 to -20.6%. Bit 4 of
+(``tests/faults/ladder_tap.patch``) moved gain_error_gain24 to -19.8 to -20.4%. Bit 4 of
 the trim DAC drawn and netlisted with half its units (``tests/faults/dac_weight.patch``)
-took the model's yield to 75.1 to 81.3%. Bit 2 of the search kept on the wrong latch
+took the model_yield row, the model's fit and yield without the calibration transient, to
+74 to 81%. Bit 2 of the search kept on the wrong latch
 polarity (``tests/faults/sar_polarity.patch``) failed all 365 cases of the logic bench, and
 a missing unit in the DAC's MSB array failed LVS in the DAC's own configuration. The
-crossings of the specification's ranges that the corners leave out were run once outside CI
-on the design as it stands, and every row held there (design notes, section "Crossings").
+crossings of the specification's ranges that the corners leave out, the mixed processes
+among them, were run once outside CI on the design as it stands, and every row held there
+(design notes, section "Crossings"). In the same CI run the configuration pelreadout_mixed
+gave a gain error of -0.947 to -0.870% at fs, 85 C, vcm 0.2 V and both supplies, and +0.882
+to +0.938% at sf, -20 C, high passives, 1.62 V and vcm 0.2 V.
 
 Noise
 -----
@@ -591,7 +602,7 @@ Noise
 Output noise at gain 16 from 1 kHz to 10 MHz, in uV rms, from ``make noise-table`` on the
 schematic at three corners (run with the cells of the commit of the performance table). The
 noise rows of the performance table run on the extracted preamp and agree with these totals
-within 0.1 uV. The preamp is the largest term, and inside it the sinks on the summing nodes
+within 0.2 uV. The preamp is the largest term, and inside it the sinks on the summing nodes
 and their resistors come first, then the dividers, the input pair and R1. The design notes
 give the preamp's devices by role (section "Noise breakdown").
 
@@ -599,18 +610,18 @@ give the preamp's devices by role (section "Noise breakdown").
 ==============================  ======  ======  ======
 Block                           tt      ss_hot  ff_hot
 ==============================  ======  ======  ======
-preamp                          145.6   162.8   164.1
-700 ohm source                  58.4    61.6    60.3
+preamp                          142.1   158.2   158.5
+700 ohm source                  58.4    61.7    60.6
 postamp                         51.2    58.4    58.9
-filter amplifier                37.2    44.5    44.8
+filter amplifier                37.2    44.5    44.7
 filter resistors and switches   32.8    37.4    37.4
 driver                          30.4    36.8    37.2
 ladder                          27.7    33.1    31.4
 input switch                    13.3    16.7    14.2
-trim DAC                        7.0     7.4     8.5
 10 ohm inn source               7.0     7.4     7.2
-bias                            6.6     10.8    14.3
-total                           178.1   200.1   200.9
+trim DAC                        6.9     7.2     8.3
+bias                            5.2     8.7     11.8
+total                           175.1   196.2   196.2
 ==============================  ======  ======  ======
 
 .. image:: noise_tt.png
@@ -688,7 +699,7 @@ offset before trim lies between 2 and 3 mV in magnitude. The bench runs the pret
 the seeds 110, 46, 72, 102, 109, 127 and 33 in that order, takes the first one whose
 offset, referred to the input through the measured chain gain, lies in that window at the
 corner being run, and prints it as agreement_seed (how the list was found is in the design
-notes). In the run of the tables below the seed was 110 at every corner, at +2.2 to +2.4
+notes). In the run of the tables below the seed was 97 at every corner, at +2.40 to +2.58
 mV. The same DC run gives the model that offset, and the model's code is compared with the
 transistors'. The latch's own offset at that seed is not known to the model, which takes
 the mean, so a difference of one code is expected where the level lies near a decision.
@@ -712,65 +723,65 @@ of the run in the performance table.
      - 100
      - 100
    * - residual_mean_mv
-     - -0.01292
-     - -0.04353
-     - -0.0154
-     - -0.07275
-     - 0.000896
+     - -0.01182
+     - -0.04424
+     - -0.01743
+     - -0.07404
+     - 0.0007639
    * - residual_sigma_mv
-     - 0.1309
-     - 0.1324
-     - 0.1358
-     - 0.1365
-     - 0.1284
+     - 0.1296
+     - 0.1335
+     - 0.132
+     - 0.1367
+     - 0.1287
    * - residual_worst_mv
-     - -0.4838
-     - -0.4416
-     - 0.4905
-     - -0.4983
-     - -0.4507
+     - -0.4312
+     - -0.4871
+     - -0.4296
+     - -0.5317
+     - 0.4786
    * - lsb_mv
-     - 0.1561
-     - 0.1495
-     - 0.1522
-     - 0.1868
-     - 0.1493
+     - 0.1597
+     - 0.1534
+     - 0.1542
+     - 0.1904
+     - 0.1527
    * - half_step_mv
-     - -0.07558
-     - -0.07272
-     - -0.0745
-     - -0.08971
-     - -0.07211
+     - -0.07743
+     - -0.07468
+     - -0.07554
+     - -0.09148
+     - -0.07383
    * - preamp_gain
-     - 4.023
+     - 4.02
      - 4.024
-     - 4.011
-     - 3.985
-     - 4.037
+     - 4.002
+     - 4.004
+     - 4.034
    * - transconductance_ratio
+     - 2.01
      - 2.012
-     - 2.012
-     - 2.006
-     - 1.993
-     - 2.018
+     - 2.001
+     - 2.002
+     - 2.017
    * - chain_gain32
-     - 32.03
+     - 32
      - 32.05
-     - 31.93
-     - 31.74
-     - 32.11
+     - 31.85
+     - 31.88
+     - 32.08
    * - chain_gain16
-     - 16.02
-     - 16.03
-     - 15.98
-     - 15.88
-     - 16.07
+     - 16.01
+     - 16.04
+     - 15.94
+     - 15.95
+     - 16.05
    * - preamp_sigma_mv
-     - 0.9478
-     - 1.005
-     - 0.9599
-     - 1.036
-     - 0.8877
+     - 1.002
+     - 1.058
+     - 1.007
+     - 1.075
+     - 0.9514
    * - opamp_sigma_mv
      - 1.363
      - 1.438
@@ -784,65 +795,71 @@ of the run in the performance table.
      - 2.549
      - 2.544
    * - step0_mv
-     - 0.1561
-     - 0.1495
-     - 0.1523
-     - 0.1869
-     - 0.1494
+     - 0.1598
+     - 0.1534
+     - 0.1543
+     - 0.1905
+     - 0.1528
    * - step1_mv
-     - 0.3123
-     - 0.299
-     - 0.3045
-     - 0.3737
-     - 0.2988
+     - 0.3197
+     - 0.3069
+     - 0.3086
+     - 0.3809
+     - 0.3056
    * - step2_mv
-     - 0.6245
-     - 0.5981
-     - 0.609
-     - 0.7474
-     - 0.5975
+     - 0.6393
+     - 0.6137
+     - 0.6172
+     - 0.7618
+     - 0.6112
    * - step3_mv
-     - 1.249
-     - 1.196
-     - 1.218
-     - 1.495
-     - 1.195
+     - 1.278
+     - 1.227
+     - 1.234
+     - 1.523
+     - 1.222
    * - step4_mv
-     - 2.497
-     - 2.392
-     - 2.435
-     - 2.989
-     - 2.389
+     - 2.556
+     - 2.454
+     - 2.468
+     - 3.046
+     - 2.444
    * - step5_mv
-     - 4.993
-     - 4.782
-     - 4.868
-     - 5.976
-     - 4.777
+     - 5.111
+     - 4.907
+     - 4.934
+     - 6.09
+     - 4.886
+   * - agreement_seed
+     - 97
+     - 97
+     - 97
+     - 97
+     - 97
    * - pretrim_mv
-     - 2.349
-     - 2.348
-     - 2.396
-     - 2.288
-     - 2.215
+     - 2.501
+     - 2.512
+     - 2.577
+     - 2.401
+     - 2.429
    * - pretrim_tran_mv
-     - 2.349
-     - 2.348
-     - 2.396
-     - 2.288
-     - 2.215
+     - 2.501
+     - 2.512
+     - 2.577
+     - 2.401
+     - 2.429
    * - model_code
-     - 46
      - 47
-     - 47
+     - 48
+     - 48
      - 44
-     - 46
+     - 47
    * - transistor_code
-     - 46
      - 47
-     - 47
+     - 48
+     - 48
      - 44
-     - 46
+     - 47
    * - code_error
      - 0
      - 0
@@ -850,8 +867,8 @@ of the run in the performance table.
      - 0
      - 0
 
-No draw fell outside 0.6 mV at any corner, and the worst came to 0.50 mV at ff_hot. The
-residual's sigma of 0.128 to 0.137 mV agrees with the residual budget of the design notes
+No draw fell outside 0.6 mV at any corner, and the worst came to 0.53 mV at ff_hot. The
+residual's sigma of 0.129 to 0.137 mV agrees with the residual budget of the design notes
 (0.135 mV in root sum of squares). The model's code agreed with the transistors' exactly at
 every corner.
 
@@ -882,59 +899,59 @@ performance table.
      - ff_hot
      - ff_cold
    * - thd_dbc
-     - -50.56
-     - -52.94
-     - -50.12
-     - -53.12
-     - -48.14
+     - -50.21
+     - -52.65
+     - -49.66
+     - -53.29
+     - -47.77
    * - hd2_dbc
-     - -80.52
-     - -74.78
-     - -75.8
-     - -60.16
-     - -76.98
+     - -84.75
+     - -77.91
+     - -76.31
+     - -69.31
+     - -84.15
    * - hd3_dbc
-     - -50.57
-     - -52.97
-     - -50.13
-     - -54.07
-     - -48.15
+     - -50.21
+     - -52.66
+     - -49.67
+     - -53.4
+     - -47.77
    * - hd5_dbc
-     - -87.46
-     - -92.15
-     - -85.81
-     - -94.78
-     - -82.71
+     - -86.69
+     - -91.53
+     - -85.12
+     - -93.49
+     - -81.88
    * - input_mvpp
-     - 74.48
-     - 74.61
-     - 74.68
-     - 75.41
-     - 74.06
+     - 74.52
+     - 74.59
+     - 74.83
+     - 75.03
+     - 74.08
    * - gain
-     - 8.01
+     - 8.003
      - 8.016
-     - 7.985
-     - 7.939
-     - 8.034
+     - 7.966
+     - 7.974
+     - 8.027
    * - fit_residual_mv
-     - 0.0002519
-     - 0.0001223
-     - 0.0003484
-     - 0.0003521
-     - 0.0006081
+     - 0.0002867
+     - 0.0001362
+     - 0.0003934
+     - 0.0003903
+     - 0.0006979
    * - fit_residual_max_mv
-     - 0.0005301
-     - 0.0003716
-     - 0.0007788
-     - 0.001069
-     - 0.001274
+     - 0.0006206
+     - 0.0004113
+     - 0.0008099
+     - 0.001136
+     - 0.001398
    * - thd_static_preamp_dbc
-     - -50.31
-     - -52.62
-     - -49.87
-     - -52.54
-     - -47.89
+     - -49.96
+     - -52.34
+     - -49.42
+     - -52.84
+     - -47.52
 
 The THD row asks for -66 dBc and is not met at any corner. It is a stretch row, so it gates
 nothing, and it stays listed as unmet. The preamp's feedback pair carries half the input
@@ -945,9 +962,10 @@ miss the noise budget and the power row (design notes, "Third harmonic at gain 8
 
 ``make thd-check`` checks the model against a transistor transient at tt and 1.62 V: 100
 periods of a 75 mVpp sine at 100 kHz, with an FFT of the last four, on the extracted preamp
-and DAC. Run once while designing, on the cells as they stand in the commit above, it gave
--50.34 dBc of THD at 0.604 Vpp (third harmonic -50.37 dBc, second -72.97 dBc), 0.22 dB above
-the model's -50.56 dBc at tt in the run above. Its second harmonic rose from -77.9 to
+and DAC. Run once while designing, on the cells of commit 0911e7d, before the preamp's well
+bias, it gave -50.34 dBc of THD at 0.604 Vpp (third harmonic -50.37 dBc, second -72.97 dBc),
+0.22 dB above that commit's model figure of -50.56 dBc at tt. It was not rerun on the cells as
+they stand, whose model figure at tt is -50.21 dBc. Its second harmonic rose from -77.9 to
 -73.0 dBc when the C2 trim switches moved to the plus node (design notes, section
 "Filter"), so those switches, which a DC model cannot see, give most of it.
 
@@ -1092,7 +1110,9 @@ Limitations
   carries substrate noise.
 - Only the preamp and the trim DAC are drawn. Every other block is simulated from its
   schematic with estimated wire loads, and extraction is capacitance only.
-- The whole CI run takes more CPU than the 60 minutes that CI aims at (README, section "Results").
+- The clean-clone CI run of 1c54d49 took 186.7 minutes of CPU against the 60 that CI aims at,
+  with each whole-channel transient at 213 to 241 s against its 120 s (README, section
+  "Results").
 - ngspice solves every DC point from a cold start in signoff's compatibility mode and finds
   it by gmin stepping, about 500 iterations of the whole netlist (design notes, section "DC
   points in the kit's compatibility mode").
