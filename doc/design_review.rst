@@ -295,8 +295,10 @@ The built channel was reviewed from a clean clone and at corners outside the loc
        stepping and a DAC fault that reran the calibration transient carried most of it.
      - serious
      - The preamp is drawn with wide fingers, the drawn blocks are simulated with their
-       parallel fingers merged, DC points start from a nodeset, and the DAC fault is aimed
-       at a bench without the calibration transient.
+       parallel fingers merged, DC decks skip the direct Newton attempt that never converges
+       from a cold start, and the DAC fault is aimed at a bench without the calibration
+       transient. The clean-clone run of 1c54d49 still took 186.7 minutes of CPU, and the
+       target stays open in the pending list.
      - CPU of the whole run printed at the end of .ci/run and recorded in the README, and
        the CPU report of every bench
    * - H3
