@@ -307,8 +307,8 @@ The built channel was reviewed from a clean clone and at corners outside the loc
      - minor
      - The model bench takes the first seed of a fixed list whose simulated pre-trim level
        lies between 2 and 3 mV and prints the seed and its level.
-     - model bench's agreement_seed and agreement level figures at every corner, and a
-       test of the choice
+     - model bench's agreement_seed and pretrim_mv figures at every corner, and a
+       test of the choice (tests/test_model_bench.py)
    * - H4
      - The preamp was drawn as a 678 by 120 um strip of 81,145 um2 with 769 extracted
        devices.
