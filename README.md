@@ -40,6 +40,8 @@ with low ones. The input common mode is 0.35 V at tt, 0.5 V at ss_cold and 0.2 V
 and the THD row is taken at 1.62 V. Rows with samples give the sigma of 30 fixed-seed
 mismatch samples, and offset_calibrated_mismatch the worst of 5. Output noise is an estimate
 from .noise with the controls held. The table was printed by `doc/results.py` from that run.
+The commits after 1c54d49 change only the documents, a comment in `signoff/pelreadout.toml`
+and the pending list.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
