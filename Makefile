@@ -54,21 +54,14 @@ signoff: cosim layout merged
 
 # per-device noise at one corner on the schematic, whose device names are readable, for example make noise-table CORNER=ss_hot
 CORNER ?= ff_hot
-JOBS ?= 2
 noise-table: cosim layout merged
 	signoff sim signoff/pelreadout.toml noise --corner $(CORNER) --schematic
 	$(PYTHON) benches/noise_table.py build/signoff/pelreadout.sim.noise/spec/noise/$(CORNER)/noise_summary.txt
 
 # each block's bench once at the crossings that the locked corners leave out
-CROSSING_LIST = ss_cold_low_rc ss_cold_low_rc_vcm02 tt_vcm02 tt_vcm05 ss_hot_vcm05 \
-	ss_cold_vcm02 ff_hot_vcm05 ff_cold_vcm05 sf_hot_1v62_vcm02 sf_hot_1v62_vcm05 sf_hot_1v98_vcm02 \
-	sf_hot_1v98_vcm05 sf_cold_1v62_vcm02 sf_cold_1v62_vcm05 sf_cold_1v98_vcm02 sf_cold_1v98_vcm05 \
-	fs_hot_1v62_vcm02 fs_hot_1v62_vcm05 fs_hot_1v98_vcm02 fs_hot_1v98_vcm05 fs_cold_1v62_vcm02 \
-	fs_cold_1v62_vcm05 fs_cold_1v98_vcm02 fs_cold_1v98_vcm05 sf_cold_high_rc_vcm02 \
-	sf_cold_high_rc_vcm05
-comma := ,
-space := $(subst ,, )
-CROSSINGS = $(subst $(space),$(comma),$(strip $(CROSSING_LIST)))
+# the corners are those that the crossing configuration itself names
+CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' crossings/pelreadout_crossings.toml | grep -vx pelreadout_crossings | paste -sd, -)
+JOBS ?= 2
 crossings: cosim layout merged
 	signoff sim crossings/pelreadout_crossings.toml ac noise stability follower offset_preamp channel \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS)
