@@ -41,7 +41,7 @@ xit1 t1 0 0 vdd vdd d1_b sky130_fd_sc_hd__inv_2
 xbt0 t0 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
 xit0 t0 0 0 vdd vdd d0_b sky130_fd_sc_hd__inv_2
 
-xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
+xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_dacb ib_clk pelreadout_bias
 xsw vdd 0 inp inn cal_d cal_db inp_int inn_int pelreadout_inswitch
 xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_out pelreadout_preamp
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b cal_d cal_db sum_p sum_n pelreadout_trimdac

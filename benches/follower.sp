@@ -1,7 +1,7 @@
 pelreadout op-amp as a follower across the output range
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias 10u
-xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
+xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_dacb ib_clk pelreadout_bias
 Vin in_src 0 0.9
 Rin in_src in 100
 xdrv vdd 0 in out out ib_drv pelreadout_opamp

@@ -4,7 +4,7 @@ Ibias vdd ibias 10u
 Vin in_src 0 0.9
 Rin in_src in 100
 
-xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
+xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_dacb ib_clk pelreadout_bias
 xdrv vdd 0 in out out ib_drv pelreadout_opamp
 
 * column ADC: closed sampling switch into 2 pF

@@ -14,7 +14,7 @@ Vhigh high_src 0 {vdd}
 Rlow low_src low 100
 Rhigh high_src high 100
 
-xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
+xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_dacb ib_clk pelreadout_bias
 xsw vdd 0 inp inn low high inp_int inn_int pelreadout_inswitch
 xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_out pelreadout_preamp
 

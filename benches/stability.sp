@@ -12,7 +12,7 @@ Rcm inn_src inn 10
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
-xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
+xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_dacb ib_clk pelreadout_bias
 xsw vdd 0 inp inn low high inp_int inn_int pelreadout_inswitch
 xdac vdd 0 ib_dac high low low low low low low high high high high high low high sum_p sum_n pelreadout_trimdac
 

@@ -2,7 +2,7 @@
 + cal g8 g6 g4 g2 t5 t4 t3 t2 t1 t0 f1 f0 trst tchg tclk oclk tune_fast out_high
 
 * bias
-xbias vdd vss ibias ib_pre ib_dac ib_post ib_filt ib_drv pelreadout_bias
+xbias vdd vss ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_dacb ib_clk pelreadout_bias
 
 * control buffers, both polarities for every switch
 xbcal cal vss vss vdd vdd cal_d sky130_fd_sc_hd__buf_2
