@@ -5,7 +5,7 @@ LAYOUT_DIR = build/layout
 MERGED_DIR = build/merged
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout layout-preamp layout-trimdac merged channel test signoff plots clean noise-table crossings flow thd-check
+.PHONY: all cosim layout layout-preamp layout-trimdac merged channel test signoff plots clean noise-table crossings flow thd-check chop-check
 
 all: cosim
 
@@ -69,6 +69,10 @@ crossings: cosim layout merged
 # the distortion model's check against a transistor transient at tt and 1.62 V, once, outside CI
 thd-check: cosim layout merged
 	signoff sim benches/thd_check.toml distortion_tran --corner tt --at vdd=1.62 --out build/thd-check
+
+# the whole chopped calibration at typical, nominal and with five mismatch samples, once, outside CI
+chop-check: cosim layout merged
+	signoff sim benches/chop_check.toml chop_channel --corner tt --samples 5 --out build/chop-check -j $(JOBS)
 
 clean:
 	rm -rf build

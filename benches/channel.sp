@@ -29,13 +29,19 @@ Vgain1 gain1 0 0
 Vgain0 gain0 0 {vdd}
 
 * controller
-abridge_in [clk rst_n gain1 gain0 tune_fast out_high] [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high] to_logic
+Vchop chop_src 0 0
+Rchop chop_src chop 50
+abridge_in [clk rst_n chop gain1 gain0 tune_fast out_high cclk]
++ [d_clk d_rst_n d_chop d_gain1 d_gain0 d_tune_fast d_out_high d_cclk] to_logic
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
-acontrol [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high]
-+ [d_cal d_g8 d_g6 d_g4 d_g2 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f1 d_f0 d_trst d_tchg d_tclk d_oclk d_done] controller
+acontrol [d_clk d_rst_n d_chop d_gain1 d_gain0 d_tune_fast d_out_high d_cclk]
++ [d_cal d_g8 d_g6 d_g4 d_g2 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f1 d_f0 d_trst d_tchg d_tclk d_oclk d_done
++ d_cen d_crun d_c3 d_c2 d_c1 d_c0 d_e4 d_e3 d_e2 d_e1 d_e0 d_bsrch d_lpf] controller
 .model controller d_cosim simulation="$ROOT/build/cosim/pelreadout_cosim.so" delay=10p
-abridge_out [d_cal d_g8 d_g6 d_g4 d_g2 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f1 d_f0 d_trst d_tchg d_tclk d_oclk d_done]
-+ [cal g8 g6 g4 g2 t5 t4 t3 t2 t1 t0 f1 f0 trst tchg tclk oclk done] to_analog
+abridge_out [d_cal d_g8 d_g6 d_g4 d_g2 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_f1 d_f0 d_trst d_tchg d_tclk d_oclk d_done
++ d_cen d_crun d_c3 d_c2 d_c1 d_c0 d_e4 d_e3 d_e2 d_e1 d_e0 d_bsrch d_lpf]
++ [cal g8 g6 g4 g2 t5 t4 t3 t2 t1 t0 f1 f0 trst tchg tclk oclk done
++ cen crun c3 c2 c1 c0 e4 e3 e2 e1 e0 bsrch lpf] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 * bench constants read back by the measurements
@@ -44,8 +50,8 @@ Vsense_step sense_step 0 {vstep}
 Vsense_clk sense_clk 0 {tclk}
 Vsense_half sense_half 0 {vdd/2}
 
-xcore vdd 0 inp inn vref ibias out cal g8 g6 g4 g2 t5 t4 t3 t2 t1 t0 f1 f0 trst tchg tclk oclk tune_fast out_high
-+ pelreadout_core
+xcore vdd 0 inp inn vref ibias out cal g8 g6 g4 g2 t5 t4 t3 t2 t1 t0 f1 f0 trst tchg tclk oclk
++ cen crun c3 c2 c1 c0 e4 e3 e2 e1 e0 bsrch lpf tune_fast out_high cclk pelreadout_core
 
 * column ADC: closed sampling switch into 2 pF
 xadc_n out vdd adc_top 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -4,11 +4,13 @@ from spice import ROOT, BenchError, figures, run
 
 GAIN_TAPS = {8: "g2", 16: "g4", 24: "g6", 32: "g8"}
 
-CONTROL_PINS = ["cal", "g8", "g6", "g4", "g2", "t5", "t4", "t3", "t2", "t1", "t0",
-                "f1", "f0", "trst", "tchg", "tclk", "oclk"]
+PLAIN_PINS = ["cal", "g8", "g6", "g4", "g2", "t5", "t4", "t3", "t2", "t1", "t0",
+              "f1", "f0", "trst", "tchg", "tclk", "oclk"]
+CHOP_PINS = ["cen", "crun", "c3", "c2", "c1", "c0", "e4", "e3", "e2", "e1", "e0", "bsrch", "lpf"]
+CONTROL_PINS = PLAIN_PINS + CHOP_PINS
 
 CORE = ("xcore vdd 0 inp inn vref ibias out "
-        + " ".join(CONTROL_PINS) + " tune_fast out_high pelreadout_core")
+        + " ".join(CONTROL_PINS) + " tune_fast out_high cclk pelreadout_core")
 
 BENCH_SOURCES = """\
 Vsupply vdd 0 {vdd}
@@ -38,17 +40,21 @@ def controller_library():
     return library
 
 
-def controller(gain1, gain0):
-    """The controller through d_cosim between bridges, from the bench's clk, rst_n and gain nodes."""
-    digital = " ".join(f"d_{pin}" for pin in CONTROL_PINS)
+def controller(gain1, gain0, chopped=False):
+    """The controller through d_cosim between bridges, from the bench's clk, rst_n and gain nodes, mode held."""
+    outputs = PLAIN_PINS + ["done"] + CHOP_PINS
+    digital = " ".join(f"d_{pin}" for pin in outputs)
     return f"""\
-abridge_in [clk rst_n {gain1} {gain0} tune_fast out_high] [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high] to_logic
+Vchop chop_src 0 {'{vdd}' if chopped else 0}
+Rchop chop_src chop 50
+abridge_in [clk rst_n chop {gain1} {gain0} tune_fast out_high cclk]
++ [d_clk d_rst_n d_chop d_gain1 d_gain0 d_tune_fast d_out_high d_cclk] to_logic
 .model to_logic adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=10p fall_delay=10p
-acontrol [d_clk d_rst_n d_gain1 d_gain0 d_tune_fast d_out_high]
-+ [{digital} d_done] controller
+acontrol [d_clk d_rst_n d_chop d_gain1 d_gain0 d_tune_fast d_out_high d_cclk]
++ [{digital}] controller
 .model controller d_cosim simulation="{controller_library()}" delay=10p
-abridge_out [{digital} d_done]
-+ [{' '.join(CONTROL_PINS)} done] to_analog
+abridge_out [{digital}]
++ [{' '.join(outputs)}] to_analog
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p
 """
 
@@ -85,13 +91,15 @@ rusage time
 
 
 def held_controls(gain, ftrim, trim=0b100000):
-    """DC levels on the control pins with calibration finished."""
+    """DC levels on the control pins with calibration finished in the plain mode."""
     levels = {pin: 0 for pin in CONTROL_PINS}
     levels[GAIN_TAPS[gain]] = 1
     levels["trst"] = 1
     levels["f1"], levels["f0"] = (ftrim >> 1) & 1, ftrim & 1
     for bit in range(6):
         levels[f"t{bit}"] = (trim >> bit) & 1
+    levels["c3"] = 1
+    levels["e4"] = 1
     return levels
 
 

@@ -38,3 +38,34 @@ def integrated_rms(frequency, density, low, high):
         raise BenchError(f"the sweep does not cover {low:g} to {high:g} Hz")
     inside = (frequency >= low) & (frequency <= high)
     return float(np.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])))
+
+
+def rising_edges(time, clock, level):
+    """Times at which a clock crosses a level upwards, interpolated."""
+    below = clock[:-1] < level
+    crossing = np.nonzero(below & (clock[1:] >= level))[0]
+    fraction = (level - clock[crossing]) / (clock[crossing + 1] - clock[crossing])
+    return time[crossing] + fraction * (time[crossing + 1] - time[crossing])
+
+
+def whole_periods(time, clock, level, start, stop, least=4):
+    """First and last rising edge of a clock inside a window, at least a few periods apart."""
+    edges = rising_edges(time, clock, level)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least + 1:
+        raise BenchError(f"{inside.size} clock edges between {start:g} and {stop:g} s, fewer than {least + 1}")
+    return float(inside[0]), float(inside[-1]), inside.size - 1
+
+
+def period_average(time, value, start, stop):
+    """Mean of a waveform over a span, integrated on its own time points."""
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def ripple_rms(time, value, start, stop, points=4000):
+    """RMS of a waveform about its straight-line trend over a span."""
+    grid = np.linspace(start, stop, points)
+    sampled = np.interp(grid, time, value)
+    trend = np.polyval(np.polyfit(grid, sampled, 1), grid)
+    return float(np.sqrt(np.mean((sampled - trend) ** 2)))

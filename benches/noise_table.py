@@ -25,6 +25,10 @@ BLOCKS = {
     "xtune": "tuner",
     "xtlatch": "tune latch",
     "xolatch": "offset latch",
+    "xchin": "input chopper",
+    "xdacb": "second trim DAC",
+    "xclk": "chopping clock",
+    "xlpf": "latch low-pass",
 }
 
 BENCH_NAMES = {"rdet": "700 ohm source"}
@@ -90,7 +94,8 @@ def preamp_and_chain(devices):
     for path, value in devices.items():
         if not path.startswith("xcore."):
             continue
-        if block_of(path) == "preamp":
+        # the input chopper sits at the preamp's gates, inside its share of the budget
+        if block_of(path) in ("preamp", "input chopper"):
             preamp += value ** 2
         else:
             chain += value ** 2

@@ -30,8 +30,23 @@ Rtchg low tchg 100
 Rtclk low tclk 100
 Roclk low oclk 100
 
-xcore vdd 0 inp inn vref ibias out cal g8 g6 g4 g2 t5 t4 t3 t2 t1 t0 f1 f0 trst tchg tclk oclk tune_fast out_high
-+ pelreadout_core
+* chopped mode's controls at their plain-mode levels
+Rcen low cen 100
+Rcrun low crun 100
+Rc3 high c3 100
+Rc2 low c2 100
+Rc1 low c1 100
+Rc0 low c0 100
+Re4 high e4 100
+Re3 low e3 100
+Re2 low e2 100
+Re1 low e1 100
+Re0 low e0 100
+Rbsrch low bsrch 100
+Rlpf low lpf 100
+
+xcore vdd 0 inp inn vref ibias out cal g8 g6 g4 g2 t5 t4 t3 t2 t1 t0 f1 f0 trst tchg tclk oclk
++ cen crun c3 c2 c1 c0 e4 e3 e2 e1 e0 bsrch lpf tune_fast out_high cclk pelreadout_core
 
 * column ADC: closed sampling switch into 2 pF
 xadc_n out vdd adc_top 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

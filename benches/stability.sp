@@ -32,7 +32,8 @@ xfilter vdd 0 post_out filt_plus filt_out high low low high pelreadout_skfilter
 xfamp vdd 0 filt_plus filt_out famp_amp ib_filt pelreadout_opamp
 Vprobe_filt famp_amp filt_out dc 0 ac 0
 Iprobe_filt 0 famp_amp dc 0 ac 0
-xolatch vdd 0 low filt_out vref out_q out_q_b pelreadout_latch
+xlpf vdd 0 filt_out vref low high latch_p latch_n pelreadout_latchlpf
+xolatch vdd 0 low latch_p latch_n out_q out_q_b pelreadout_latch
 
 * driver into the column ADC: closed sampling switch and 2 pF
 xdrv vdd 0 filt_out out drv_amp ib_drv pelreadout_opamp

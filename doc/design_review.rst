@@ -393,3 +393,66 @@ corrected. No requirement was eased.
      - minor
      - None. P3 of the previous review holds: the rows at those corners are met.
      - noise, gain error and phase margin rows, make crossings
+
+Review of the chopped-mode plan
+-------------------------------
+
+The plan for the chopped mode was reviewed before any of it was built, with small ngspice decks
+of the preamp alone at 6, 10 and 16 MHz. Two findings were blocking, and the plan was changed
+for both before the circuit was designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - CH1 and CH2 turn the pairs' gate capacitance into switched capacitors, about 2 pF per
+       input gate through the 700 ohm source and about 1 pF per feedback gate through the
+       dividers' 1.23 kohm taps. The feedback side's larger time constant raised the
+       chopped gain of the preamp from 4.004 straight to 4.082 at 10 MHz and 4.143 at
+       16 MHz, and to 4.340 with a 10 ohm source.
+     - blocking
+     - The input and feedback gates' time constants are matched inside the chopper sets,
+       the controller tunes the chopping clock into 11 to 13 MHz at power-up, and the mode
+       is specified for the 700 ohm source.
+     - chop_preamp bench of the preamp's own configuration (gain shift at 11 and 13 MHz);
+       chop_step_gain and chop_gain_error rows at both ends of the tuned band, every
+       corner; the CH2 phase fault
+   * - C2
+     - During calibration the shunt put both of CH1's inputs on the low-impedance inn side,
+       while in operation inp sees 700 ohm. CH1's charge injection then gave -0.55 mV in the
+       search and +0.11 mV in operation at 16 MHz, a shift of 0.65 mV at release.
+     - blocking
+     - The shunt carries a res_high_po near 700 ohm in series, so that CH1 sees the same
+       source imbalance in the search as in operation, and the clock is tuned into its band.
+     - chop_offset_calibrated row of the chopped calibration check (make chop-check)
+   * - C3
+     - A residual of 0.1 mV already gave 63 to 75 uV rms of ripple at 6 MHz against 50 uV,
+       and the residual also held the second DAC's quantisation and the second search's
+       decision error, since the latch samples the untrimmed preamp offset's ripple at a
+       random phase.
+     - serious
+     - The tuned 11 to 13 MHz band, a half-unit cell in the second DAC, and a switched
+       low-pass of about 400 kHz at both offset-latch inputs during the second search.
+     - chop_ripple row at every corner; chop_ripple_calibrated over five mismatch samples
+       (make chop-check)
+   * - C4
+     - A pfet input pair for the postamp has no headroom at its 0.75 to 1.05 V inputs, and a
+       native pair sixteen times as wide leaves 15 to 25 degrees of phase margin at gain 2.
+     - serious
+     - The postamp's own cell is chosen between a long-channel nfet_01v8_lvt pair and a
+       chopped input pair by the stability deck at gain 2 at every corner.
+     - not built yet; listed in signoff/pending with the chopped mode's noise
+   * - C5
+     - A chopped transient takes 3.3 to 7.3 times the timepoints of a plain one, so a whole
+       chopped calibration of about 100 us takes 1000 to 3000 s of CPU.
+     - serious
+     - CI runs short chopped transients from preset codes and the controller's chopped
+       sequence in the logic bench; the whole chopped calibration is a make target outside
+       CI whose results are kept in the design notes.
+     - CPU report; make chop-check

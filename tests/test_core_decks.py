@@ -26,3 +26,10 @@ def test_control_sources_follow_levels():
     text = core_decks.control_sources({"cal": 0, "g4": 1})
     assert "Vcal cal 0 {0}" in text
     assert "Vg4 g4 0 {vdd}" in text
+
+
+def test_held_controls_keep_the_chopped_mode_off():
+    levels = core_decks.held_controls(16, ftrim=2)
+    assert (levels["cen"], levels["crun"], levels["bsrch"], levels["lpf"]) == (0, 0, 0, 0)
+    assert [levels[f"c{bit}"] for bit in (3, 2, 1, 0)] == [1, 0, 0, 0]
+    assert [levels[f"e{bit}"] for bit in (4, 3, 2, 1, 0)] == [1, 0, 0, 0, 0]

@@ -63,3 +63,37 @@ def test_integrated_rms_needs_the_whole_band():
     frequency = np.logspace(4, 7, 31)
     with pytest.raises(BenchError):
         measure.integrated_rms(frequency, np.ones_like(frequency), 1e3, 10e6)
+
+
+def chopped(frequency=12e6, ripple=50e-6, level=0.9, span=2e-6):
+    time = np.sort(np.concatenate((np.linspace(0, span, 20001), [0.31e-6, 0.93e-6])))
+    phase = np.sin(2 * np.pi * frequency * time)
+    clock = np.where(phase > 0, 1.8, 0.0)
+    value = level + ripple * np.sqrt(2) * np.sin(2 * np.pi * frequency * time)
+    return time, clock, value
+
+
+def test_rising_edges_of_a_square_clock():
+    time, clock, _ = chopped()
+    edges = measure.rising_edges(time, clock, 0.9)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 1 / 12e6), rel=1e-3)
+
+
+def test_whole_periods_average_away_the_ripple():
+    time, clock, value = chopped()
+    start, stop, periods = measure.whole_periods(time, clock, 0.9, 0.2e-6, 1.8e-6)
+    assert periods == pytest.approx(12e6 * (stop - start), abs=1e-6)
+    assert measure.period_average(time, value, start, stop) == pytest.approx(0.9, abs=1e-7)
+
+
+def test_ripple_rms_of_a_sine_with_a_slope():
+    time, clock, value = chopped()
+    value = value + 1e-3 * time / time[-1]
+    start, stop, _ = measure.whole_periods(time, clock, 0.9, 0.2e-6, 1.8e-6)
+    assert measure.ripple_rms(time, value, start, stop) == pytest.approx(50e-6, rel=0.01)
+
+
+def test_too_few_clock_edges_fail():
+    time, clock, _ = chopped(frequency=1e6)
+    with pytest.raises(BenchError):
+        measure.whole_periods(time, clock, 0.9, 0.2e-6, 1.8e-6)
