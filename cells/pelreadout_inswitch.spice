@@ -8,10 +8,13 @@ XM2 inp cal inp_int vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=
 XM3 inn vdd inn_int vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.78 $ copy of xm1
 XM4 inn vss inn_int vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=27.48 ps=36.64 $ copy of xm2
 
-* shunt from the preamp + input to the inn side during calibration
-XM5 inn cal inp_int vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.78 $ same as the series switch
-XM6 inn cal_b inp_int vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=27.48 ps=36.64 $ same as the series switch
+* shunt from the preamp + input to the inn side during calibration, through about 700 ohm so
+* that the chopper at the preamp's inputs sees the detector's source imbalance in the search too
+XRSH inn shunt vss sky130_fd_pr__res_high_po w=2.85 l=5.6 $ near 700 ohm with its heads, the detector's own
+XM5 shunt cal inp_int vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.78 $ same as the series switch
+XM6 shunt cal_b inp_int vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=27.48 ps=36.64 $ same as the series switch
 
 Cw_inp_int inp_int vss 30f $ wire load estimate
 Cw_inn_int inn_int vss 30f $ wire load estimate
+Cw_shunt shunt vss 10f $ wire load estimate
 .ends pelreadout_inswitch

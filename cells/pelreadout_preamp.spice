@@ -1,4 +1,4 @@
-.subckt pelreadout_preamp vdd vss inp inn vref out ib sum_p sum_n sense
+.subckt pelreadout_preamp vdd vss inp inn vref out ib sum_p sum_n sense cas_p cas_n ph1 ph1_b ph2 ph2_b
 
 * bias
 XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 10 uA reference at the tails' density
@@ -56,15 +56,29 @@ XRDo2 fbo vss vss sky130_fd_pr__res_high_po w=5.73 l=42 $ 2.45 kohm
 XRDr1 vref fbr vss sky130_fd_pr__res_high_po w=5.73 l=42.30 $ 2.45 kohm, as xrdo1
 XRDr2 fbr vss vss sky130_fd_pr__res_high_po w=5.73 l=42 $ 2.45 kohm
 
+* ch2, feedback gates chopped, straight while ph1 is high
+XCH2a fbo ph1 fbo_gate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ about 100 ohm at 0.525 V and ss_hot, small against the taps' 1.23 kohm
+XCH2a_da fbo ph1_b fbo vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of xch2a, on fbo
+XCH2a_db fbo_gate ph1_b fbo_gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of xch2a, on fbo_gate
+XCH2b fbr ph1 fbr_gate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ as xch2a
+XCH2b_da fbr ph1_b fbr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of xch2b, on fbr
+XCH2b_db fbr_gate ph1_b fbr_gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of xch2b, on fbr_gate
+XCH2c fbo ph2 fbr_gate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ as xch2a
+XCH2c_da fbo ph2_b fbo vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of xch2c, on fbo
+XCH2c_db fbr_gate ph2_b fbr_gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of xch2c, on fbr_gate
+XCH2d fbr ph2 fbo_gate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ as xch2a
+XCH2d_da fbr ph2_b fbr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of xch2d, on fbr
+XCH2d_db fbo_gate ph2_b fbo_gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of xch2d, on fbo_gate
+
 * feedback pair tails
 XMT3 s3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=2 nf=12 ad=46.98 as=54.81 pd=324.58 ps=378.58 $ 135 uA, half the input tail
 XMT4 s4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=324 l=2 nf=12 ad=46.98 as=54.81 pd=324.58 ps=378.58 $ 135 uA, half the input tail
 
 * feedback pair, half-size replica, drains crossed, well held as the input pair's
-XM3a sum_n fbo s3 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
-XM3b sum_n fbo s3 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
-XM4a sum_p fbr s4 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
-XM4b sum_p fbr s4 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
+XM3a sum_n fbo_gate s3 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
+XM3b sum_n fbo_gate s3 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
+XM4a sum_p fbr_gate s4 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
+XM4b sum_p fbr_gate s4 nw2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ same device as the input pair
 
 * r2, two units in parallel each side of its midpoint w2
 XR2a s3 w2 vss sky130_fd_pr__res_high_po w=5.73 l=8 $ same unit as r1
@@ -83,9 +97,23 @@ XRSpb rsp vss vss sky130_fd_pr__res_high_po w=5.73 l=8.9 $ unit
 XRSna rsn vss vss sky130_fd_pr__res_high_po w=5.73 l=8.9 $ two units make 289 ohm
 XRSnb rsn vss vss sky130_fd_pr__res_high_po w=5.73 l=8.9 $ unit
 
+* ch3, summing nodes to the cascodes, chopped with ch1 and ch2
+XCH3a sum_p ph1 cas_p vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ under 80 ohm at ss_hot, a tenth of the cascodes' 1/gm
+XCH3a_da sum_p ph1_b sum_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half of xch3a, on sum_p
+XCH3a_db cas_p ph1_b cas_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half of xch3a, on cas_p
+XCH3b sum_n ph1 cas_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ as xch3a
+XCH3b_da sum_n ph1_b sum_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half of xch3b, on sum_n
+XCH3b_db cas_n ph1_b cas_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half of xch3b, on cas_n
+XCH3c sum_p ph2 cas_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ as xch3a
+XCH3c_da sum_p ph2_b sum_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half of xch3c, on sum_p
+XCH3c_db cas_n ph2_b cas_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half of xch3c, on cas_n
+XCH3d sum_n ph2 cas_p vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ as xch3a
+XCH3d_da sum_n ph2_b sum_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half of xch3d, on sum_n
+XCH3d_db cas_p ph2_b cas_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ half of xch3d, on cas_p
+
 * folded cascodes and degenerated mirror load
-XMCp h vcas sum_p vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ 45 uA, large for low flicker
-XMCn d vcas sum_n vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ 45 uA, large for low flicker
+XMCp h vcas cas_p vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ 45 uA, large for low flicker
+XMCn d vcas cas_n vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ 45 uA, large for low flicker
 XMLd d d yd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ 45 uA at low overdrive, so d keeps 0.75 V at ss_cold
 XMLh h d yh vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ matches xmld
 XRLd vdd yd vss sky130_fd_pr__res_high_po w=1.41 l=8.3 $ 2.2 kohm, 0.1 V drop takes the mirror flicker down
