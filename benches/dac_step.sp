@@ -21,9 +21,15 @@ Rt2 t2_src t2 100
 Rt1 t1_src t1 100
 Rt0 t0_src t0 100
 
-* calibration short held on
+* calibration short held on, choppers straight
 Vcal cal_src 0 {vdd}
 Rcal cal_src cal 100
+Vstraight straight_src 0 {vdd}
+Vcrossed crossed_src 0 0
+Rph1 straight_src ph1 100
+Rph1_b crossed_src ph1_b 100
+Rph2 crossed_src ph2 100
+Rph2_b straight_src ph2_b 100
 
 * control buffers as in the core
 xbcal cal 0 0 vdd vdd cal_d sky130_fd_sc_hd__buf_2
@@ -43,7 +49,8 @@ xit0 t0 0 0 vdd vdd d0_b sky130_fd_sc_hd__inv_2
 
 xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_dacb ib_clk pelreadout_bias
 xsw vdd 0 inp inn cal_d cal_db inp_int inn_int pelreadout_inswitch
-xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_out pelreadout_preamp
+xchop vdd 0 inp_int inn_int pre_inp pre_inn ph1 ph1_b ph2 ph2_b pelreadout_chopin
+xpre vdd 0 pre_inp pre_inn vref pre_out ib_pre sum_p sum_n pre_out cas_p cas_n ph1 ph1_b ph2 ph2_b pelreadout_preamp
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b cal_d cal_db sum_p sum_n pelreadout_trimdac
 
 * unused bias outputs see their own blocks' diodes

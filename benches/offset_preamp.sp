@@ -8,7 +8,7 @@ Rcm inn_src inn 10
 Vdiff inp_src inn_src 0
 Rdet inp_src inp 700
 
-* static controls: channel running, postamp at gain 2, trim 100000
+* static controls: channel running, choppers straight, postamp at gain 2, trim 100000
 Vlow low_src 0 0
 Vhigh high_src 0 {vdd}
 Rlow low_src low 100
@@ -16,7 +16,10 @@ Rhigh high_src high 100
 
 xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_dacb ib_clk pelreadout_bias
 xsw vdd 0 inp inn low high inp_int inn_int pelreadout_inswitch
-xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_out pelreadout_preamp
+
+* choppers held straight
+xchop vdd 0 inp_int inn_int pre_inp pre_inn high low low high pelreadout_chopin
+xpre vdd 0 pre_inp pre_inn vref pre_out ib_pre sum_p sum_n pre_out cas_p cas_n high low low high pelreadout_preamp
 
 * trim dac, code 100000
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 d5_b d4_b d3_b d2_b d1_b d0_b low high sum_p sum_n pelreadout_trimdac

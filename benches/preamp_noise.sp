@@ -13,8 +13,14 @@ Rdet inp_src inp 700 $ detector source impedance
 Vcm inn_src 0 {vcm}
 Rcm inn_src inn 10 $ common-mode source impedance, as in the channel benches
 
+* choppers straight
+Rph1 vdd ph1 100
+Rph1_b 0 ph1_b 100
+Rph2 0 ph2 100
+Rph2_b vdd ph2_b 100
+
 * the output senses itself through the preamp's own divider, into about 1 pF
-xpre vdd 0 inp inn vref out ib sum_p sum_n out pelreadout_preamp
+xpre vdd 0 inp inn vref out ib sum_p sum_n out cas_p cas_n ph1 ph1_b ph2 ph2_b pelreadout_preamp
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ about 1 pF of load
 
 .control

@@ -12,12 +12,19 @@ Rcm inn_src inn 10
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
+* choppers straight
+Rph1 high ph1 100
+Rph1_b low ph1_b 100
+Rph2 low ph2 100
+Rph2_b high ph2_b 100
+
 xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_dacb ib_clk pelreadout_bias
 xsw vdd 0 inp inn low high inp_int inn_int pelreadout_inswitch
+xchop vdd 0 inp_int inn_int pre_inp pre_inn ph1 ph1_b ph2 ph2_b pelreadout_chopin
 xdac vdd 0 ib_dac high low low low low low low high high high high high low high sum_p sum_n pelreadout_trimdac
 
 * preamp: the probe sits between the output and its own sense divider
-xpre vdd 0 inp_int inn_int vref pre_out ib_pre sum_p sum_n pre_sense pelreadout_preamp
+xpre vdd 0 pre_inp pre_inn vref pre_out ib_pre sum_p sum_n pre_sense cas_p cas_n ph1 ph1_b ph2 ph2_b pelreadout_preamp
 Vprobe_pre pre_out pre_sense dc 0 ac 0
 Iprobe_pre 0 pre_out dc 0 ac 0
 
