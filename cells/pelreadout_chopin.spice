@@ -14,6 +14,12 @@ XCH1d inn ph2 outp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.
 XCH1d_da inn ph2_b inn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ half of xch1d, on inn
 XCH1d_db outp ph2_b outp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ half of xch1d, on outp
 
+* the input pair's gates are recharged at every chopper edge through the 700 ohm source, and the
+* feedback pair's through the dividers' 1.23 kohm taps. The added capacitance slows the input side
+* to match, so that the chopped gain stays near the straight one.
+XCIp outp vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.57 pF, centres the shift between the corners at 13 MHz
+XCIn outn vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as xcip
+
 Cw_inp inp vss 20f $ wire load estimate
 Cw_inn inn vss 20f $ wire load estimate
 Cw_outp outp vss 30f $ wire load estimate, to the preamp's input pair
