@@ -34,6 +34,10 @@ set xrl {w 1.41 l 8.3}
 set xrz {w 1.41 l 5}
 set xrw {w 0.35 l 48}
 set xcc {w 45 l 45}
+set xch2 {w 20 l 0.15 nf 4}
+set xch2_dummy {w 10 l 0.15 nf 2}
+set xch3 {w 24 l 0.15 nf 8}
+set xch3_dummy {w 12 l 0.15 nf 4}
 
 # unit orders, with d for a dummy, p and q for the halves of r1, s and t for those of r2
 set r12_order {d p q s q p t t p q s q p d}
@@ -44,16 +48,31 @@ set rd_order {d o1 r1 o2 r2 d}
 set tail_order {{xmt1a xmt2a} {xmt3 xmt4} {xmt2b xmt1b}}
 set sink_order {xmspa xmsna xmsnb xmspb}
 
-# width in um of the free room beside the feedback gates and beside the cascodes, where the
-# chopped mode's switches will go
+# chopper switches by set: name, source, gate and drain; each switch has a half-size dummy on
+# either side. The sets run from the channel outward with their phases mirrored about the middle.
+set ch2_switches {
+    xch2a fbo ph1 fbo_gate
+    xch2d fbr ph2 fbo_gate
+    xch2c fbo ph2 fbr_gate
+    xch2b fbr ph1 fbr_gate
+}
+set ch3_switches {
+    xch3a sum_p ph1 cas_p
+    xch3d sum_n ph2 cas_p
+    xch3c sum_p ph2 cas_n
+    xch3b sum_n ph1 cas_n
+}
+
+# width in um of the room beside the feedback gates and beside the cascodes, where the chopper
+# switches stand
 set chopper_room 12
 
 # channel tracks, top to bottom: those of the top row alone, those of the pairs, the others of
 # both rows, those of the bottom row alone; vss has one track for each row
-set tracks {vss ib sense yd yh inp inn fbo fbr s1 s2 s3 s4 sum_p sum_n w1 w2
-    d h out vref vcas vbn ycas cz rnb r7 rsp rsn vss}
+set tracks {vss ib sense yd yh fbo fbr inp inn fbo_gate fbr_gate s1 s2 s3 s4 sum_p sum_n w1 w2
+    ph1 ph1_b ph2 ph2_b d h out vref vcas vbn ycas cz cas_p cas_n rnb r7 rsp rsn vss}
 
-set ports {vdd vss inp inn vref out ib sum_p sum_n sense}
+set ports {vdd vss inp inn vref out ib sum_p sum_n sense cas_p cas_n ph1 ph1_b ph2 ph2_b}
 
 # coordinates are in internal units of 5 nm
 units internal
@@ -122,7 +141,8 @@ proc mos {name device x y anchor dims {finger {}}} {
     set bbox [place $name $device $x $y $anchor w $finger l $l nf $nf guard 0]
     lassign $bbox x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2}]
-    set pitch [um [expr {$l + 0.29}]]
+    # the generator stretches the finger pitch of gates under 0.185 um to 0.48 um
+    set pitch [expr {$l < 0.185 ? 96 : [um [expr {$l + 0.29}]]}]
     set strips [lmap k [lsearch -all [lrepeat [expr {$nf + 1}] 0] *] {
         expr {$cx + round(($k - $nf / 2.0) * $pitch)}
     }]
@@ -243,6 +263,55 @@ proc nfet_row {x y devices} {
     foreach strip $strips { tap p $strip $low [expr {$strip + 82}] $y }
     strap p vss $left $right [expr {$low + 41}] bottom
     return [list $left $low $right $y]
+}
+
+# chopper set as a column of nfets from x, stacked from y up (1) or down (-1), each switch between
+# its two dummies. Every source and drain bar runs on in m2, and every gate bar in m1, across a
+# lane to the right of the column, where each pin may take any place, its own net's first.
+proc chopper {switches x y direction row lane} {
+    global geo xch2 xch3
+    set devices {}
+    foreach {name source gate drain} $switches {
+        set dims [set ::[string range $name 0 3]]
+        set dummy [set ::[string range $name 0 3]_dummy]
+        set complement ${gate}_b
+        lappend devices ${name}_da $dummy [list $source $complement $source]
+        lappend devices $name $dims [list $source $gate $drain]
+        lappend devices ${name}_db $dummy [list $drain $complement $drain]
+    }
+    lassign $lane left right homes
+    set places {}
+    for {set place $left} {$place <= $right} {incr place 90} { lappend places $place }
+    set bottom $y
+    set top $y
+    foreach {name dims nets} $devices {
+        lassign $nets source gate drain
+        set anchor [expr {$direction > 0 ? "sw" : "nw"}]
+        lassign [mos $name sky130_fd_pr__nfet_01v8_lvt $x $y $anchor $dims] x1 y1 x2 y2
+        set y [expr {$direction > 0 ? $y2 + 120 : $y1 - 120}]
+        set bottom [expr {min($bottom, $y1)}]
+        set top [expr {max($top, $y2)}]
+        dict with geo($name) {}
+        foreach net [list $source $drain] parity {0 1} side {-1 1} {
+            set y_bar [bar $name $parity $side]
+            rect m2 [lindex $strips 0] [expr {$y_bar - 40}] [expr {$right + 60}] [expr {$y_bar + 40}]
+            pin $net [nearest $places [dict get $homes $net]] $y_bar via2 $row
+        }
+        set y_gate [gate_bar $name 1]
+        set y_under [gate_bar $name -1]
+        rect m1 [lindex $gates 0] [expr {$y_gate - 30}] [expr {$right + 80}] [expr {$y_gate + 30}]
+        set join [expr {[lindex $strips end] + 130}]
+        rect m1 [lindex $gates 0] [expr {$y_under - 30}] [expr {$join + 30}] [expr {$y_under + 30}]
+        rect m1 [expr {$join - 30}] [expr {$y_under - 30}] [expr {$join + 30}] [expr {$y_gate + 30}]
+        pin $gate [nearest $places [dict get $homes $gate]] $y_gate stack $row
+    }
+    return [list $x $bottom [expr {$right + 80}] $top]
+}
+
+# places sorted by their distance from home
+proc nearest {places home} {
+    set order [lmap place $places { list [expr {abs($place - $home)}] $place }]
+    return [lmap item [lsort -integer -index 0 $order] { lindex $item 1 }]
 }
 
 # tap strip 0.41 um across
@@ -436,8 +505,21 @@ set x [expr {$x2 + 40 + 254}]
 set bias_w [lindex [footprint sky130_fd_pr__pfet_01v8 [dict replace $xmw nf 2] [size $xmw w]] 0]
 set fb_left [expr {$x + 444 + $bias_w + 254 + 40}]
 well_bias $x $y2 [expr {$x2 - 41}] [expr {$fb_left + 41}]
-set sides [list [dict create names [instances xm3] d sum_n g fbo s s3] [dict create names [instances xm4] d sum_p g fbr s s4]]
+set sides [list [dict create names [instances xm3] d sum_n g fbo_gate s s3] [dict create names [instances xm4] d sum_p g fbr_gate s s4]]
 lassign [pair fb $fb_left $top_row_bottom $xm3 $sides] x1 y1 x2 y2
+
+# ch2 in the room, on a p-tap strip beside the pair's well and a strap under it
+set tap_x [expr {$x2 + 190}]
+set column_x [expr {$tap_x + 182}]
+set lane_left [expr {$column_x + 442 + 150}]
+set homes [dict create]
+foreach net {fbo fbo_gate ph1 ph1_b ph2 ph2_b fbr_gate fbr} i {0 1 2 3 4 5 6 7} {
+    dict set homes $net [expr {$lane_left + 180 * $i}]
+}
+lassign [chopper $ch2_switches $column_x [expr {$top_row_bottom + 400}] 1 top \
+    [list $lane_left [expr {$lane_left + 180 * 7}] $homes]] c1 c2 c3 c4
+tap p $tap_x [expr {$top_row_bottom + 100}] [expr {$tap_x + 82}] $c4
+strap p vss $tap_x [expr {$column_x + 442}] [expr {$top_row_bottom + 141}] top
 
 # the chopper room beside the feedback gates, then the tails in three rows of two in a well at
 # vdd, with taps round and between them; the stubs of a column keep their places in every row,
@@ -600,12 +682,19 @@ foreach name $sink_order {
 set y [expr {$y1 - 400}]
 lassign [nfet_row $x1 $y $devices] x1 y1 x2 y2
 
-# the chopper room beside the summing nodes, then the fold cascodes
-set x [expr {$x2 + 400 + [um $chopper_room]}]
-lassign [nfet_row $x $y {
-    xmcp {h vcas sum_p} {-1 0.5 0}
-    xmcn {d vcas sum_n} {-1 0.5 0}
+# the room beside the summing nodes, the fold cascodes, then ch3, whose lane of stubs must clear r12
+lassign [nfet_row [expr {$x2 + 400 + [um $chopper_room]}] $y {
+    xmcp {h vcas cas_p} {-1 0.5 0}
+    xmcn {d vcas cas_n} {-1 0.5 0}
 }] x1 y1 x2 y2
+set column_x [expr {$x2 + 100}]
+set lane_left [expr {max($column_x + 826 + 150, $r12_right + 180)}]
+set homes [dict create]
+foreach net {sum_p cas_p ph1 ph1_b ph2 ph2_b cas_n sum_n} i {0 1 2 3 4 5 6 7} {
+    dict set homes $net [expr {$lane_left + 180 * $i}]
+}
+lassign [chopper $ch3_switches $column_x [expr {$y - 182}] -1 bottom \
+    [list $lane_left [expr {$lane_left + 180 * 7}] $homes]] c1 c2 x2 c4
 set right_edge [expr {max($right_edge, $x2 + 600, $r12_right + 400)}]
 
 # rails over their tap strips, and the vdd wells up to theirs
