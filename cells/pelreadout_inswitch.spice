@@ -10,7 +10,7 @@ XM4 inn vss inn_int vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=
 
 * shunt from the preamp + input to the inn side during calibration, through about 700 ohm so
 * that the chopper at the preamp's inputs sees the detector's source imbalance in the search too
-XRSH inn shunt vss sky130_fd_pr__res_high_po w=2.85 l=5.6 $ near 700 ohm with its heads, the detector's own
+XRSH inn shunt vss sky130_fd_pr__res_high_po w=2.85 l=4.8 $ 690 ohm at tt with its heads, so that with the 10 ohm inn source it stands for the detector's 700 ohm
 XM5 shunt cal inp_int vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.78 $ same as the series switch
 XM6 shunt cal_b inp_int vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=27.48 ps=36.64 $ same as the series switch
 
