@@ -7,9 +7,9 @@ xref ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps
 xmirror_pre ib ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror_post ib_post ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* detector at +20 mV, then -20 mV from the middle of the run
-.param period = 90.9n chop = 1 edge = 1n gap = 2n settle = 4 average = 4
-.param half_run = {period * (settle + average)}
+* detector at +20 mV, then -20 mV after eight periods
+.param period = 90.9n chop = 1 edge = 1n gap = 2n
+.param half_run = {8 * period}
 Vref vref_src 0 {vref}
 Rref vref_src vref 10
 Vcm inn_src 0 {vcm}
@@ -17,7 +17,7 @@ Rcm inn_src inn 10
 Vdiff inp_src inn_src PWL(0 0.02 {half_run} 0.02 {half_run + edge} -0.02)
 Rdet inp_src inp 700
 
-* phases, straight first; chop = 0 holds them straight throughout
+* phases, straight at the start, and straight throughout with chop = 0
 Vph1 ph1_src 0 PULSE({vdd} {vdd * (1 - chop)} {period / 2} {edge} {edge} {period / 2 + gap} {period})
 Vph1_b ph1_b_src 0 PULSE(0 {vdd * chop} {period / 2} {edge} {edge} {period / 2 + gap} {period})
 Vph2 ph2_src 0 PULSE(0 {vdd * chop} {period / 2 + edge + gap} {edge} {edge} {period / 2 - 2 * edge - gap} {period})
@@ -39,7 +39,7 @@ xpost vdd 0 pre_out post_out post_out ib_post pelreadout_opamp
 set num_threads=1
 save v(pre_out)
 
-* straight, then chopped at 11 and 13 MHz, each averaged over whole periods before and after the step
+* straight, then chopped at 11 and 13 MHz, each settled for four periods and averaged over the next four
 setplot const
 let gains = vector(3)
 let index = 0

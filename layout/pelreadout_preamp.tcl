@@ -48,8 +48,8 @@ set rd_order {d o1 r1 o2 r2 d}
 set tail_order {{xmt1a xmt2a} {xmt3 xmt4} {xmt2b xmt1b}}
 set sink_order {xmspa xmsna xmsnb xmspb}
 
-# chopper switches by set: name, source, gate and drain; each switch has a half-size dummy on
-# either side. The sets run from the channel outward with their phases mirrored about the middle.
+# chopper switches by set, each as name, source, gate and drain. Each switch stands between two
+# half-size dummies, and a set runs from the channel outward with its phases mirrored about the middle.
 set ch2_switches {
     xch2a fbo ph1 fbo_gate
     xch2d fbr ph2 fbo_gate
@@ -63,8 +63,8 @@ set ch3_switches {
     xch3b sum_n ph1 cas_n
 }
 
-# width in um of the room beside the feedback gates and beside the cascodes, where the chopper
-# switches stand
+# width in um of the room beside the feedback gates, where ch2 stands, and of the room beside the
+# summing nodes. Ch3 stands past the cascodes instead, since its stubs cannot cross r12 above the room.
 set chopper_room 12
 
 # channel tracks, top to bottom: those of the top row alone, those of the pairs, the others of
@@ -682,7 +682,7 @@ foreach name $sink_order {
 set y [expr {$y1 - 400}]
 lassign [nfet_row $x1 $y $devices] x1 y1 x2 y2
 
-# the room beside the summing nodes, the fold cascodes, then ch3, whose lane of stubs must clear r12
+# the room beside the summing nodes, the fold cascodes, then ch3 with its lane clear of r12
 lassign [nfet_row [expr {$x2 + 400 + [um $chopper_room]}] $y {
     xmcp {h vcas cas_p} {-1 0.5 0}
     xmcn {d vcas cas_n} {-1 0.5 0}
