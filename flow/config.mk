@@ -12,7 +12,8 @@ export SDC_FILE = $(PELREADOUT_ROOT)/flow/pelreadout_cal.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # the flow reads the SDC's period of 1000 as picoseconds and sends abc after a 1 ns target,
-# so abc gets the real period and maps for area
+# so abc gets clk's real period and maps for area. The cclk domain is only the gate's synchroniser
+# and the edge counter, which meet cclk's 33.3 ns with that mapping.
 export ABC_CLOCK_PERIOD_IN_PS = 1000000
 export ABC_AREA = 1
 

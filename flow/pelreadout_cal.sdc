@@ -2,6 +2,11 @@ current_design pelreadout_cal
 
 create_clock -name clk -period 1000 [get_ports clk]
 
+# the chopping clock's ring output, up to 30 MHz, shares no phase with clk. Only the count crosses
+# into clk, through the gate's two flops one way and a capture one clock after the count stops the other.
+create_clock -name cclk -period 33.3 [get_ports cclk]
+set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks cclk]
+
 # on-chip variation
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -9,9 +14,9 @@ set_timing_derate -late 1.05
 # every input arrives through a buf_2, as the latch outputs do in the core
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# rst_n and gain come from pads. The bench releases rst_n 0.2 us after a rising edge and holds gain,
-# and either may move up to half a period after the edge.
-set pads [get_ports {rst_n gain[*]}]
+# rst_n, chop and gain come from pads. The bench releases rst_n 0.2 us after a rising edge and holds gain,
+# and each may move up to half a period after the edge.
+set pads [get_ports {rst_n chop gain[*]}]
 set_input_delay -clock clk -min 200 $pads
 set_input_delay -clock clk -max 500 $pads
 
