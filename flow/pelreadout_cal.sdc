@@ -2,8 +2,9 @@ current_design pelreadout_cal
 
 create_clock -name clk -period 1000 [get_ports clk]
 
-# the chopping clock's ring output, up to 30 MHz, shares no phase with clk. Only the count crosses
-# into clk, through the gate's two flops one way and a capture one clock after the count stops the other.
+# the chopping clock's ring output runs at up to 30 MHz with no phase relation to clk. The gate reaches
+# cclk through two flops, and clk captures the count a clock after it stops. rst_n rises while osc_en
+# holds cclk still, so the recovery of the cclk flops needs no timing.
 create_clock -name cclk -period 33.3 [get_ports cclk]
 set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks cclk]
 

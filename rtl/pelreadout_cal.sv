@@ -114,7 +114,7 @@ module pelreadout_cal (
         return 4 - (int'(s) - int'(SECOND_SEARCH_START)) / 3;
     endfunction
 
-    // clock within a bit of the oscillator's tuning: gate, still, read; COUNT_CLOCKS outside it
+    // clock within a bit of the oscillator's tuning (gate, still, read), or COUNT_CLOCKS outside it
     function automatic int count_phase(input logic [5:0] s, input logic mode);
         int offset = int'(s) - int'(COUNT_START);
         if (mode && offset >= 0 && offset < 4 * int'(COUNT_CLOCKS))
