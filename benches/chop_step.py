@@ -9,11 +9,11 @@ VSTEP = 0.018
 GAIN = 16
 
 # the chopping starts at 0.1 us from an operating point with the choppers straight, the detector
-# steps from +VSTEP to -VSTEP at 2.8 us, and each level is averaged over whole chopping periods
+# steps from +VSTEP to -VSTEP at 2.05 us, and each level is averaged over whole chopping periods
 START_US = 0.1
-STEP_US = 2.8
-END_US = 6.0
-WINDOWS_US = ((1.7, 2.7), (4.9, 5.9))
+STEP_US = 2.05
+END_US = 4.6
+WINDOWS_US = ((1.2, 2.0), (3.8, 4.6))
 
 # the phases' loads from CH2 and CH3 inside the preamp, the gate area of their switches and dummies
 PHASE_LOAD = """\
@@ -84,32 +84,53 @@ def band_end_codes(frequencies):
             "high": max(inside, key=lambda code: frequencies[code])}
 
 
-def offset_trim(env, ftrim):
-    """The plain search's trim code, from the chain's DC level at gain 32 at two codes with the inputs shorted."""
-    levels = core_decks.held_controls(32, ftrim)
-    levels["cal"] = 1
-    second = dict(levels, t2=1)
-    deck = (core_decks.held_deck(env, "pelreadout level at the start of the offset search",
-                                 "Rdet inn_src inp 700\n", levels)
+def search(levels, env, name, bits, start_code, slope_step):
+    """A successive approximation emulated on two DC points, the largest code whose level is still above vref."""
+    mid = dict(levels)
+    up = dict(levels)
+    for bit in range(bits):
+        mid[f"{name}{bit}"] = start_code >> bit & 1
+        up[f"{name}{bit}"] = (start_code + slope_step) >> bit & 1
+    deck = (core_decks.held_deck(env, "pelreadout level at the start of a search", "Rdet inn_src inp 700\n", mid)
             + ".control\nset num_threads=1\nsave v(xcore.filt_out) v(vref)\nop\n"
             + "let level_mid = v(xcore.filt_out) - v(vref)\n"
             + 'echo "level_mid = $&level_mid"\n'
-            + core_decks.alter_controls(second, env["vdd"]) + "op\n"
+            + core_decks.alter_controls(up, env["vdd"]) + "op\n"
             + "let level_up = v(xcore.filt_out) - v(vref)\n"
             + 'echo "level_up = $&level_up"\n'
             + "rusage time\n.endc\n.end\n")
-    found = spice.figures(spice.run(deck, env["folder"], "offset_trim"), ["level_mid", "level_up"])
-    slope = (found["level_mid"] - found["level_up"]) / 4
-    if slope <= 0:
-        raise spice.BenchError(f"the trim moves the chain the wrong way: {found}")
-    # the search keeps the largest code whose level is still above vref
-    code = 32 + found["level_mid"] / slope
-    return max(0, min(63, int(-(-code // 1)) - 1))
+    found = spice.figures(spice.run(deck, env["folder"], f"search_{name}"), ["level_mid", "level_up"])
+    return sar_code(found["level_mid"], found["level_up"], bits, start_code, slope_step)
 
 
-def chopped_deck(env, ftrim, trim, ctrim):
+def sar_code(level_mid, level_up, bits, start_code, slope_step):
+    """The search on a straight-line level: each trial bit is kept while the level is still above vref."""
+    slope = (level_up - level_mid) / slope_step
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if level_mid + slope * (trial - start_code) > 0:
+            code = trial
+    return code
+
+
+def preset_codes(env, ftrim):
+    """Both DAC codes of the chopped calibration, its two searches emulated on DC points with the choppers straight.
+
+    The nominal circuit's preamp has nearly no offset of its own, so the chopped search on the second
+    DAC, which sees only what follows CH3, finds the code that nulls the straight level."""
+    levels = core_decks.held_controls(32, ftrim)
+    levels.update(cal=1, bsrch=1)
+    trim_b = search(levels, env, "e", 5, 0b10000, 4)
+    levels.update({f"e{bit}": trim_b >> bit & 1 for bit in range(5)}, bsrch=0)
+    trim = search(levels, env, "t", 6, 0b100000, 4)
+    return trim, trim_b
+
+
+def chopped_deck(env, ftrim, trim, trim_b, ctrim):
     levels = core_decks.held_controls(GAIN, ftrim, trim)
     levels.update({f"c{bit}": ctrim >> bit & 1 for bit in range(4)})
+    levels.update({f"e{bit}": trim_b >> bit & 1 for bit in range(5)})
     held = {pin: level for pin, level in levels.items() if pin not in ("cen", "crun")}
     start = f"PWL(0 0 {START_US}u 0 {START_US + 0.002}u {{vdd}})"
     detector = (f"Vdet inp_src 0 PWL(0 {{vcm+{VSTEP}}} {STEP_US}u {{vcm+{VSTEP}}} "
@@ -124,7 +145,7 @@ def chopped_deck(env, ftrim, trim, ctrim):
 set num_threads=1
 set wr_vecnames=false
 save v(out) v(xcore.filt_out) v(xcore.ph1) v(vref) i(Vsupply) v(sense_half)
-tran 1n {END_US}u 0 1n
+tran 2n {END_US}u 0 2n
 wrdata chopped.txt v(out) v(xcore.filt_out) v(xcore.ph1) v(vref) i(Vsupply)
 rusage time
 .endc
@@ -157,11 +178,11 @@ def body():
     frequencies = oscillator_codes(env)
     codes = band_end_codes(frequencies)
     ftrim = core_decks.tuned_code(env)
-    trim = offset_trim(env, ftrim)
-    values = {"ftrim_code": ftrim, "trim_code": trim}
+    trim, trim_b = preset_codes(env, ftrim)
+    values = {"ftrim_code": ftrim, "trim_code": trim, "trim_b_code": trim_b}
     for end, ctrim in codes.items():
         label = f"chopped_{end}"
-        text = chopped_deck(env, ftrim, trim, ctrim)
+        text = chopped_deck(env, ftrim, trim, trim_b, ctrim)
         spice.run(text.replace("wrdata chopped.txt", f"wrdata {label}.txt"), env["folder"], label)
         values[f"ctrim_{end}"] = ctrim
         values[f"chop_mhz_{end}"] = frequencies[ctrim]
