@@ -29,10 +29,10 @@ def oscillator_codes(env):
     runs = []
     for code in range(16):
         bits = "".join(f"alter Vk{bit} dc={env['vdd'] if code >> bit & 1 else 0}\n" for bit in range(4))
-        runs.append(f"{bits}tran 1n 1.6u 0 1n\n"
-                    f"meas tran first when v(ph1)=v(sense_half) rise=3\n"
-                    f"meas tran last when v(ph1)=v(sense_half) rise=13\n"
-                    f"let chop_mhz_{code} = 10 / (last - first) / 1e6\n"
+        runs.append(f"{bits}tran 1n 1u 0 1n\n"
+                    f"meas tran first when v(ph1)=v(sense_half) rise=4\n"
+                    f"meas tran last when v(ph1)=v(sense_half) rise=10\n"
+                    f"let chop_mhz_{code} = 6 / (last - first) / 1e6\n"
                     f'echo "chop_mhz_{code} = $&chop_mhz_{code}"\n')
     deck = (f"pelreadout chopping frequency at each trim code\n.include {env['header']}\n"
             f".include {env['netlist']}\n" + f"""\

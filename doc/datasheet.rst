@@ -80,6 +80,60 @@ then kept. A larger trim code moves the preamp output down, so a trial bit is ke
 the filter output still lies above vref. An asserted rst_n returns every register to its
 reset value at any time.
 
+Chopped mode
+------------
+
+The chopped mode lowers the channel's 1/f corner. It is selected by holding chop high when
+rst_n rises, and the plain mode, with chop low, stays the default. Three chopper sets turn
+the preamp's pairs, tails, degeneration and sinks into a square wave at the chopping
+frequency: CH1 at the input pair's gates, CH2 at the feedback pair's gates and CH3 between
+the summing nodes and the fold cascodes' sources. Each set is four nfet_01v8_lvt switches
+with half-size dummies on the complementary phase. In the plain mode the sets are held
+straight, so they are in the path in both modes.
+
+The chopping clock comes from its own block, a current-starved ring oscillator biased from
+the bias block, with a four-bit current trim, a divide by two and non-overlapping phases. It
+runs only in the chopped mode. At power-up the controller counts the ring's cycles over two
+clk periods and trims it by successive approximation, beside the filter tuning, to the
+largest code below 12 MHz. The input gates carry about 1.9 pF of MIM each inside CH1, so
+that their recharge through the 700 ohm source at every chopper edge takes about as long
+as that of the feedback gates through the dividers' taps.
+
+With the choppers running, the preamp's own offset leaves it as a square wave, while the
+offset of everything after CH3 stays at DC, so calibration uses two DACs. The first DAC stays
+on the summing nodes, and a second five-bit DAC with a half-unit cell steers its currents
+into the cascodes' sources after CH3. The controller searches the second DAC with the
+choppers running and both offset-latch inputs through a low-pass of about 450 kHz, then the
+first DAC with the choppers straight, then releases the short with the choppers running.
+During calibration the shunt reaches the inn side through 690 ohm, so that CH1 sees the
+same source imbalance in the search as in operation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks after rst_n rises
+     - Step
+   * - 0
+     - inputs shorted, gain 32, trim 100000, filter code 10, clock trim 1000, second trim 10000
+   * - 1
+     - chop sampled, oscillator enabled
+   * - 2 to 7
+     - filter tuning, as in the plain mode
+   * - 2 to 17
+     - clock tuning, four bits of four clocks (two counting, one to stop, one to read)
+   * - 18 to 21
+     - choppers running, latch low-pass in, settling at gain 32
+   * - 22 to 36
+     - second DAC search, a set, a settle and a decide clock for each bit
+   * - 37 to 40
+     - choppers straight, latch low-pass out, settling
+   * - 41 to 58
+     - first DAC search
+   * - 59
+     - short released, user gain selected, choppers running
+   * - 61
+     - done asserted
+
 Ports
 -----
 
@@ -116,11 +170,18 @@ Ports
    * - done
      - output
      - asserted when calibration has finished, 0 to vdd from a flip-flop of the controller
+   * - chop
+     - input
+     - high selects the chopped mode; sampled at the first clk edge after rst_n rises, and
+       ignored until the next reset
 
 The controller is a logic block whose pins reach the analog core through sky130_fd_sc_hd
 buffers and inverters. The analog core, `pelreadout_core`, exposes them as cal, g8, g6,
 g4, g2, t5 to t0, f1, f0, trst, tchg, tclk and oclk, with the latch results on tune_fast
-and out_high.
+and out_high. The chopped mode adds cen (oscillator enable), crun (choppers running), c3 to
+c0 (clock trim), e4 to e0 (second trim DAC), bsrch (the second DAC's half unit in its search
+position) and lpf (latch low-pass in), and the ring oscillator's buffered output cclk, which
+the controller counts.
 
 Test conditions
 ---------------
