@@ -109,7 +109,7 @@ while code < 16
   if gap_ns < gap_worst
     let gap_worst = gap_ns
   end
-  meas tran edge trig v(ph1) val=$&low rise=1 td=0.55u targ v(ph1) val=$&high rise=1 td=0.55u
+  meas tran edge trig v(ph1) val=$&low rise=1 td=fall_first targ v(ph1) val=$&high rise=1 td=fall_first
   let edge_ns = 1e9 * edge
   let chop_mhz = frequency[code]
   echo "code $&code: chop_mhz $&chop_mhz duty_pct $&duty ph1_high_pct $&ph1_high gap_ns $&gap_ns edge_ns $&edge_ns"

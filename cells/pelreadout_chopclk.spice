@@ -14,19 +14,19 @@ XMB nsum pg vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 nf=18 ad=2.61 as=2.61 pd=18.
 XMT0 t0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit finger
 XNC0 c0_b c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 XPC0 c0_b c0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt, standard pfets leak 20 na/um at ff_hot
-XMS0 nsum c0_b t0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drain-side switch, the copy stays saturated; an nfet here would not pass 0.8 v at ss_cold
+XMS0 nsum c0_b t0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pfet on the drain side, because an nfet would not pass the 0.8 v of nsum at ss_cold
 XMT1 t1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 unit fingers
 XNC1 c1_b c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 XPC1 c1_b c1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt, standard pfets leak 20 na/um at ff_hot
-XMS1 nsum c1_b t1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drain-side switch, the copy stays saturated; an nfet here would not pass 0.8 v at ss_cold
+XMS1 nsum c1_b t1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pfet on the drain side, because an nfet would not pass the 0.8 v of nsum at ss_cold
 XMT2 t2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 unit fingers
 XNC2 c2_b c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 XPC2 c2_b c2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt, standard pfets leak 20 na/um at ff_hot
-XMS2 nsum c2_b t2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drain-side switch, the copy stays saturated; an nfet here would not pass 0.8 v at ss_cold
+XMS2 nsum c2_b t2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pfet on the drain side, because an nfet would not pass the 0.8 v of nsum at ss_cold
 XMT3 t3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 unit fingers
 XNC3 c3_b c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 XPC3 c3_b c3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt, standard pfets leak 20 na/um at ff_hot
-XMS3 nsum c3_b t3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drain-side switch, the copy stays saturated; an nfet here would not pass 0.8 v at ss_cold
+XMS3 nsum c3_b t3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pfet on the drain side, because an nfet would not pass the 0.8 v of nsum at ss_cold
 XMND nsum nsum vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 11 to 21 ua, twice the starve devices
 XMPD nsum en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds nsum at vss
 
@@ -36,8 +36,8 @@ XMPR pgr pgr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.5
 XMPRU pgr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds pgr at vdd
 
 * current-starved ring
-* the loads are gate capacitance, not mim, so that they follow the thresholds that set each stage's
-* delay; with mim loads ss_cold ran 1.35 times slower than ff_cold at every code
+* the loads are gate capacitance, not mim, so that they follow the thresholds that set each stage's delay.
+* with mim loads ss_cold ran 1.35 times slower than ff_cold at every code.
 XRPS1 ra1 pgr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the summed current
 XRP1 r1 r5 ra1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong beside the starve current, so the edge is set by the starve device
 XRN1 r1 r5 rb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ strong beside the starve current
