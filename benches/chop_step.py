@@ -1,7 +1,10 @@
 """Step gain, gain error, ripple and power of the chopped mode, with the oscillator at each end of its tuned band."""
 
+import re
+
 import core_decks
 import measure
+import model_bench
 import spice
 
 BAND_MHZ = (11.0, 13.0)
@@ -15,62 +18,20 @@ STEP_US = 2.05
 END_US = 4.6
 WINDOWS_US = ((1.2, 2.0), (3.8, 4.6))
 
-# the phases' loads from CH2 and CH3 inside the preamp, the gate area of their switches and dummies
-PHASE_LOAD = """\
-xload1 ph1 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xload1b ph1_b 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xload2 ph2 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xload2b ph2_b 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-"""
+CODE_LINE = re.compile(r"^code ([0-9]+): chop_mhz ([-+0-9.eE]+) ")
 
 
 def oscillator_codes(env):
-    """Chopping frequency at each trim code, the oscillator alone with CH1 and the preamp's switches as its load."""
-    runs = []
-    for code in range(16):
-        bits = "".join(f"alter Vk{bit} dc={env['vdd'] if code >> bit & 1 else 0}\n" for bit in range(4))
-        runs.append(f"{bits}tran 1n 1u 0 1n\n"
-                    f"meas tran first when v(ph1)=v(sense_half) rise=4\n"
-                    f"meas tran last when v(ph1)=v(sense_half) rise=10\n"
-                    f"let chop_mhz_{code} = 6 / (last - first) / 1e6\n"
-                    f'echo "chop_mhz_{code} = $&chop_mhz_{code}"\n')
-    deck = (f"pelreadout chopping frequency at each trim code\n.include {env['header']}\n"
-            f".include {env['netlist']}\n" + f"""\
-Vsupply vdd 0 {{vdd}}
-Ibias vdd ibias 10u
-Vsense_half sense_half 0 {{vdd/2}}
-xbias vdd 0 ibias ib_pre ib_dac ib_post ib_filt ib_drv ib_dacb ib_clk pelreadout_bias
-Ven en_src 0 PWL(0 0 20n 0 22n {{vdd}})
-Ren en_src en 100
-Vrun run_src 0 {{vdd}}
-Rrun run_src run 100
-Vk3 k3 0 0
-Vk2 k2 0 0
-Vk1 k1 0 0
-Vk0 k0 0 0
-xen en 0 0 vdd vdd osc_en sky130_fd_sc_hd__buf_2
-xrun run 0 0 vdd vdd chop_run sky130_fd_sc_hd__buf_2
-xk3 k3 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
-xk2 k2 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xk1 k1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xk0 k0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
-xclk vdd 0 ib_clk osc_en chop_run b3 b2 b1 b0 ph1 ph1_b ph2 ph2_b ring pelreadout_chopclk
-xcclk ring 0 0 vdd vdd cclk sky130_fd_sc_hd__buf_2
-Vcm cm 0 {{vcm}}
-xchin vdd 0 cm cm gate_p gate_n ph1 ph1_b ph2 ph2_b pelreadout_chopin
-Rgate_p gate_p cm 700
-Rgate_n gate_n cm 700
-{PHASE_LOAD}.option method=gear
-.control
-set num_threads=1
-save v(ph1) v(sense_half)
-{''.join(runs)}rusage time
-.endc
-.end
-""")
-    names = [f"chop_mhz_{code}" for code in range(16)]
-    found = spice.figures(spice.run(deck, env["folder"], "oscillator"), names)
-    return [found[name] for name in names]
+    """Chopping frequency at each trim code, from the chopping clock's own bench at this corner."""
+    deck = model_bench.bench_deck(env, "chopclk", env["header"])
+    found = {}
+    for line in spice.run(deck, env["folder"], "oscillator").splitlines():
+        match = CODE_LINE.match(line.strip())
+        if match:
+            found[int(match.group(1))] = float(match.group(2))
+    if sorted(found) != list(range(16)):
+        raise spice.BenchError(f"the chopping clock's bench printed codes {sorted(found)}, not 0 to 15")
+    return [found[code] for code in range(16)]
 
 
 def band_end_codes(frequencies):
@@ -158,7 +119,9 @@ def chopped_figures(env, label):
     levels = {}
     ripple = 0.0
     for name, (start, stop) in zip(("high", "low"), WINDOWS_US):
-        first, last, _ = measure.whole_periods(time, phase, env["vdd"] / 2, start * 1e-6, stop * 1e-6)
+        first, last, periods = measure.whole_periods(time, phase, env["vdd"] / 2, start * 1e-6, stop * 1e-6)
+        if name == "high":
+            frequency = periods / (last - first)
         levels[name] = {trace: measure.period_average(time, wave, first, last)
                         for trace, wave in (("out", out), ("filt", filtered), ("vref", vref), ("current", current))}
         ripple = max(ripple, measure.ripple_rms(time, out, first, last))
@@ -166,7 +129,8 @@ def chopped_figures(env, label):
     gain_out = (levels["high"]["out"] - levels["low"]["out"]) / step
     gain_filt = (levels["high"]["filt"] - levels["low"]["filt"]) / step
     zero = (levels["high"]["out"] + levels["low"]["out"]) / 2 - levels["high"]["vref"]
-    return {"step_gain_error_pct": 100 * (gain_out / GAIN - 1),
+    return {"chop_mhz": frequency / 1e6,
+            "step_gain_error_pct": 100 * (gain_out / GAIN - 1),
             "gain_error_pct": 100 * (gain_filt / GAIN - 1),
             "ripple_uv": 1e6 * ripple,
             "offset_mv": 1000 * zero / gain_out,
@@ -185,7 +149,6 @@ def body():
         text = chopped_deck(env, ftrim, trim, trim_b, ctrim)
         spice.run(text.replace("wrdata chopped.txt", f"wrdata {label}.txt"), env["folder"], label)
         values[f"ctrim_{end}"] = ctrim
-        values[f"chop_mhz_{end}"] = frequencies[ctrim]
         for name, value in chopped_figures(env, label).items():
             stem, unit = name.rsplit("_", 1)
             values[f"{stem}_{end}_{unit}"] = value
