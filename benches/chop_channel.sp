@@ -63,7 +63,7 @@ set num_threads=1
 set wr_vecnames=false
 save v(sense_half) v(sense_vdd) v(sense_clk) v(out) v(vref) v(done) v(rst_n) i(Vsupply) v(xcore.ph1)
 + v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(e4) v(e3) v(e2) v(e1) v(e0) v(c3) v(c2) v(c1) v(c0) v(vdd)
-tran 10n 90u 0 2n
+tran 10n 90u 0 0.5n
 wrdata chop_wave.txt v(out) v(vref) v(xcore.ph1) i(Vsupply)
 let supply = v(sense_vdd)[0]
 let tclk = v(sense_clk)[0]

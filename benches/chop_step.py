@@ -106,7 +106,7 @@ def chopped_deck(env, ftrim, trim, trim_b, ctrim):
 set num_threads=1
 set wr_vecnames=false
 save v(out) v(xcore.filt_out) v(xcore.ph1) v(vref) i(Vsupply) v(sense_half)
-tran 2n {END_US}u 0 2n
+tran 0.5n {END_US}u 0 0.5n
 wrdata chopped.txt v(out) v(xcore.filt_out) v(xcore.ph1) v(vref) i(Vsupply)
 rusage time
 .endc

@@ -80,30 +80,36 @@ XPK3 cclk k1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15 nf=1 ad=0.377 as=0
 
 * divide by two, a static master-slave flip-flop whose input is its own inverted output. The keepers
 * are weak, so each latch's input always wins. q is held low (straight) while run is low
-XNCB clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum logic
-XPCB clk_b clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, standard pfets leak 20 na/um at ff_hot
+XNCN clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ the flip-flop's own clock pair, so its gates load the ring's squarer only once
+XPCN clk_n clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, standard pfets leak 20 na/um at ff_hot
+XNCP clk_p clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ the flip-flop's own clock pair
+XPCP clk_p clk_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, standard pfets leak 20 na/um at ff_hot
 XNRB run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum logic
 XPRB run_b run vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, standard pfets leak 20 na/um at ff_hot
-XNT1 s_f clk_b m vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ master input from the slave keeper, open while clk is low
-XPT1 s_f clk m vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master input, open while clk is low
+XNT1 s_d clk_n m vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ master input from the slave keeper, open while clk is low
+XPT1 s_d clk_p m vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master input, open while clk is low
 XNMI m_b m vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum logic
 XPMI m_b m vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, standard pfets leak 20 na/um at ff_hot
 XNMF m_f m_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak master keeper, long, so the input always wins
 XPMF m_f m_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak master keeper, long, so the input always wins
-XNT2 m_f clk m vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ master keeper, closed while clk is high
-XPT2 m_f clk_b m vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master keeper, closed while clk is high
-XNT3 m_b clk s vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ slave input, open while clk is high
-XPT3 m_b clk_b s vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave input, open while clk is high
+XNT2 m_f clk_p m vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ master keeper, closed while clk is high
+XPT2 m_f clk_n m vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master keeper, closed while clk is high
+XNT3 m_b clk_p s vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ slave input, open while clk is high
+XPT3 m_b clk_n s vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave input, open while clk is high
 XNQA q s vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nor of s and run_b
 XNQB q run_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nor of s and run_b
 XPQA q_mid s vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor of s and run_b
 XPQB q run_b q_mid vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor of s and run_b
-XNQI s_f q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives the master input
-XPQI s_f q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the master input
+XNQI s_f q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ the slave's state into the delay to the master input
+XPQI s_f q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the slave's state into the delay to the master input
+XNSD1 s_e s_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay, so the master closes before the slave's new state reaches it
+XPSD1 s_e s_f vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay
+XNSD2 s_d s_e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay
+XPSD2 s_d s_e vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay
 XNSK s_k q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak slave keeper, long, so the slave input always wins
 XPSK s_k q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak slave keeper, long, so the slave input always wins
-XNT4 s_k clk_b s vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ slave keeper, closed while clk is low
-XPT4 s_k clk s vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave keeper, closed while clk is low
+XNT4 s_k clk_n s vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ slave keeper, closed while clk is low
+XPT4 s_k clk_p s vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slave keeper, closed while clk is low
 XNQN q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum logic
 XPQN q_b q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, standard pfets leak 20 na/um at ff_hot
 
@@ -177,7 +183,10 @@ Cw_m m vss 1f $ wire load estimate
 Cw_m_b m_b vss 1f $ wire load estimate
 Cw_s s vss 1f $ wire load estimate
 Cw_s_k s_k vss 0.5f $ wire load estimate
-Cw_clk_b clk_b vss 2f $ wire load estimate
+Cw_clk_n clk_n vss 2f $ wire load estimate
+Cw_clk_p clk_p vss 2f $ wire load estimate
+Cw_s_e s_e vss 0.5f $ wire load estimate
+Cw_s_d s_d vss 0.5f $ wire load estimate
 Cw_run_b run_b vss 1f $ wire load estimate
 Cw_q_b q_b vss 2f $ wire load estimate
 Cw_g1_mid g1_mid vss 0.5f $ wire load estimate
