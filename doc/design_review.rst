@@ -420,9 +420,9 @@ for both before the circuit was designed.
      - The input and feedback gates' time constants are matched inside the chopper sets,
        the controller tunes the chopping clock into 11 to 13 MHz at power-up, and the mode
        is specified for the 700 ohm source.
-     - chop_preamp bench of the preamp's own configuration (gain shift at 11 and 13 MHz);
-       chop_step_gain and chop_gain_error rows at both ends of the tuned band, every
-       corner; the CH2 phase fault
+     - chop_gain_shift rows (the preamp chopped at 11 and 13 MHz against itself straight,
+       still missed and listed in signoff/pending); chop_step_gain and chop_gain_error rows
+       at both ends of the tuned band, every corner; the CH2 phase fault
    * - C2
      - During calibration the shunt put both of CH1's inputs on the low-impedance inn side,
        while in operation inp sees 700 ohm. CH1's charge injection then gave -0.55 mV in the

@@ -4,7 +4,9 @@ pelreadout is a self-calibrating readout channel for one column of an imaging se
 SKY130. It drives a 12-bit column ADC through a programmable-gain chain band-limited by a
 1 MHz second-order Bessel filter. At power-up it tunes its filter against the clock, shorts
 its inputs, nulls its own offset by a successive-approximation search on a trim DAC, and
-asserts done.
+asserts done. A second mode, selected by the chop input before reset is released, chops the
+preamp at 11 to 13 MHz from a trimmed ring oscillator to lower its 1/f corner, and calibrates
+with two DACs in two searches.
 
 ```
               cal                                        ftrim[1:0]
@@ -128,8 +130,9 @@ which every configuration simulates (`-D merged=` on `signoff` simulates Magic's
 devices at one corner, `make crossings` runs the short benches at the 26 crossings of the
 specification's ranges that the locked corners leave out (`JOBS=4` for four workers), the mixed
 processes sf and fs among them, `make thd-check` checks the
-distortion model against a 1 ms transistor transient with a 100 kHz sine at tt and 1.62 V
-(both outside CI), and `make flow` takes the controller through the stock OpenROAD flow into
+distortion model against a 1 ms transistor transient with a 100 kHz sine at tt and 1.62 V,
+`make chop-check` runs the whole chopped calibration at tt, nominal and with five mismatch
+samples (each transient takes over an hour of CPU; all three outside CI), and `make flow` takes the controller through the stock OpenROAD flow into
 `build/flow/` and prints its route violations, slacks and derate.
 
 Sign-off uses `signoff`, the machine's sign-off command, which the project needs and does
