@@ -57,7 +57,7 @@ xload2b ph2_b 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .control
 set num_threads=1
 save v(ph1) v(crun) v(sense_half) v(c3) v(c2) v(c1) v(c0) v(vdd)
-tran 1n 30u 0 1n
+tran 1n 23u 0 1n
 meas tran t_run when v(crun)=v(sense_half) rise=1
 meas tran first when v(ph1)=v(sense_half) rise=3 from=$&t_run
 meas tran last when v(ph1)=v(sense_half) rise=23 from=$&t_run
