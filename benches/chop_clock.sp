@@ -63,10 +63,11 @@ meas tran first when v(ph1)=v(sense_half) rise=3 from=$&t_run
 meas tran last when v(ph1)=v(sense_half) rise=23 from=$&t_run
 let chop_mhz = 20 / (last - first) / 1e6
 echo "chop_mhz = $&chop_mhz"
-meas tran k3 find v(c3) at=$&t_run
-meas tran k2 find v(c2) at=$&t_run
-meas tran k1 find v(c1) at=$&t_run
-meas tran k0 find v(c0) at=$&t_run
+let t_code = t_run + 0.5u
+meas tran k3 find v(c3) at=$&t_code
+meas tran k2 find v(c2) at=$&t_code
+meas tran k1 find v(c1) at=$&t_code
+meas tran k0 find v(c0) at=$&t_code
 let ctrim_code = (8*k3 + 4*k2 + 2*k1 + k0) / v(vdd)[0]
 echo "ctrim_code = $&ctrim_code"
 let run_clocks = (t_run - 2.2u) / 1u
