@@ -134,6 +134,102 @@ same source imbalance in the search as in operation.
    * - 61
      - done asserted
 
+The chopped mode's rows, from the clean-clone CI run of d5e5d6e on 2026-12-25, with the
+preamp and the trim DAC extracted and every other block from its schematic. The step-gain,
+gain-error, ripple and power rows come from 4.6 us transients of the core at gain 16 with
+the controls held at preset codes, the clock trimmed to the lowest code at or above 11 MHz
+(low) and the highest at or below 13 MHz (high) of the clock's own bench, and both DAC
+codes preset by emulating the two searches on DC points with the choppers straight. The
+clock row is the controller's own tuning of the oscillator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - chop_clock (MHz)
+     - 11 to 13
+     - 11.59
+     - 11.50
+     - 11.64
+     - 11.91
+     - 11.52
+   * - chop_step_gain_low (%)
+     - -2 to 2
+     - -0.61
+     - +0.16
+     - -1.93
+     - +0.02
+     - -0.50
+   * - chop_step_gain_high (%)
+     - -2 to 2
+     - -0.88
+     - +0.20
+     - -2.33
+     - +0.11
+     - -0.69
+   * - chop_gain_error_low (%)
+     - -1.5 to 1.5
+     - -0.60
+     - +0.17
+     - -1.92
+     - +0.05
+     - -0.49
+   * - chop_gain_error_high (%)
+     - -1.5 to 1.5
+     - -0.87
+     - +0.21
+     - -2.32
+     - +0.15
+     - -0.68
+   * - chop_ripple (uV rms, worse end)
+     - at most 50
+     - 90.2
+     - 103.4
+     - 108.5
+     - 80.7
+     - 110.2
+   * - chop_power (mW, tt only)
+     - at most 4.5
+     - 4.22
+     -
+     -
+     -
+     -
+   * - chop_gain_shift_13mhz (%)
+     - at most 0.3
+     - 0.66
+     - 1.08
+     - 1.16
+     - 1.18
+     - 0.80
+   * - dac_b_half_span (uA)
+     - at least 4.14
+     - 5.36
+     - 4.59
+     - 5.33
+     - 5.55
+     - 5.81
+   * - latch_lowpass_settling (us)
+     - at most 2
+     - 1.41
+     - 1.83
+     - 1.74
+     - 1.89
+     - 1.06
+
+The low end of the band ran at 11.09 to 11.41 MHz in the transients and the high end at
+12.75 to 12.96 MHz. The chopped gain follows the corner: at ss_cold it falls 1.8 to 2.2%
+below the plain mode's, which misses the gain-error rows there and the high end's step-gain
+row (section "Limitations"). The ripple and the chopped gain-shift rows are missed at every
+corner. These rows stand in signoff/pending with their figures. The chopping clock's own
+bench gives 7.5 to 9.3 MHz at code 0 and 14.1 to 16.7 MHz at code 15 at the five corners.
+
 Ports
 -----
 
@@ -1169,8 +1265,24 @@ Limitations
   preamp's output about 35 times more strongly at 1 MHz than with the wells at the
   midpoints (1.8e-3, from the review of the well bias on its 60 kohm predecessor). No bench
   carries substrate noise.
-- Only the preamp and the trim DAC are drawn. Every other block is simulated from its
-  schematic with estimated wire loads, and extraction is capacitance only.
+- Only the preamp, with CH2 and CH3, and the trim DAC are drawn. Every other block,
+  the chopped mode's new blocks among them, is simulated from its schematic with estimated
+  wire loads, and extraction is capacitance only.
+- In the chopped mode the preamp's gain moves with the chopping frequency, the corner and
+  the input common mode, because the chopper edges recharge the pairs' gate capacitance
+  through unequal sources: the 700 ohm detector at the input gates, the dividers' taps at
+  the feedback gates. The gain-error rows of the mode miss their 1.5% at ss_cold, and the
+  mode assumes the 700 ohm source (design notes, "Chopped gain against the straight
+  gain").
+- The chopped mode's ripple at the driver's output is above its 50 uV rms at every corner,
+  carried by the chopping frequency and its second harmonic, which the Sallen-Key section's
+  stopband passes.
+- The chopped mode's noise is not yet estimated, and its postamp is still the op-amp, whose
+  input pair's flicker then dominates the density at 1 kHz. The calibration model does not
+  yet follow the two searches.
+- The chopped mode's whole calibration takes over an hour of CPU a transient, so CI runs it
+  only in parts: the controller's sequence in the logic bench, the clock's tuning with the
+  controller, and short transients from preset codes (section "Chopped mode").
 - The clean-clone CI run of 1c54d49 took 186.7 minutes of CPU against the 60 that CI aims at,
   with each whole-channel transient at 213 to 241 s against its 120 s (README, section
   "Results").
