@@ -29,6 +29,21 @@ fingers are merged into one device.
 
 ## Results
 
+A clean-clone run of `.ci/run` on commit d5e5d6e, the first with the chopped mode, was
+started on 2026-12-25 with CI=true, an empty HOME and shared/ beside it. When this text was
+written it had not ended: its tests had passed (163), and the main configuration's spec
+check had failed on 8 of 60 rows. Six of them stand in `signoff/pending` (the chopped
+mode's gain-shift, high-end step-gain, gain-error and ripple rows, with their figures), and
+two were not listed: chop_idle_current (0.39 uA at ss_hot against 0.1, a leaking delay in
+the clock's flip-flop, mended in a later commit and rerun on the clock's bench) and
+code_agreement (model and transistors 2 to 16 codes apart at tt, ss_hot and ss_cold, still
+open). The run therefore cannot end green. The chopped mode's figures of that run are in
+the datasheet, section "Chopped mode". Every plain-mode row other than code_agreement held
+at every corner with the choppers straight in the path.
+
+The table below is still that of the previous clean-clone run, of 1c54d49, before the
+chopped mode was added.
+
 The figures below come from one run of `.ci/run` in a clean clone of commit 1c54d49 on
 2026-12-25, with CI=true and an empty HOME, which ran `signoff run` on every configuration in
 `signoff/`. The last column says where each figure comes from. The preamp and the trim DAC
