@@ -36,8 +36,9 @@ check had failed on 8 of 60 rows. Six of them stand in `signoff/pending` (the ch
 mode's gain-shift, high-end step-gain, gain-error and ripple rows, with their figures), and
 two were not listed: chop_idle_current (0.39 uA at ss_hot against 0.1, a leaking delay in
 the clock's flip-flop, mended in a later commit and rerun on the clock's bench) and
-code_agreement (model and transistors 2 to 16 codes apart at tt, ss_hot and ss_cold, still
-open). The run therefore cannot end green. The chopped mode's figures of that run are in
+code_agreement (model and transistors 2 to 16 codes apart at tt, ss_hot and ss_cold; wider
+gates in the latch low-pass's direct path, committed later, brought tt to 0 and ss_cold to
+5 on the model bench alone, and the row stays listed). The run therefore cannot end green. The chopped mode's figures of that run are in
 the datasheet, section "Chopped mode". Every plain-mode row other than code_agreement held
 at every corner with the choppers straight in the path.
 
