@@ -132,5 +132,6 @@ end
 echo "gap_ns = $&gap_worst"
 echo "duty_pct = $&duty_worst"
 echo "held_ratio = $&held_worst"
+rusage time
 .endc
 .end

@@ -75,5 +75,6 @@ let kick_attenuation = $kick_direct / kick_filtered_uv
 echo "kick_filtered_uv = $&kick_filtered_uv"
 echo "residual_filtered_uv = $&residual_filtered_uv"
 echo "kick_attenuation = $&kick_attenuation"
+rusage time
 .endc
 .end

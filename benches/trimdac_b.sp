@@ -81,5 +81,6 @@ echo "half_span_ua = $&half_span_ua"
 echo "lsb_na = $&lsb_na"
 echo "msb_step_lsb = $&msb_step_lsb"
 echo "half_step_lsb = $&half_step_lsb"
+rusage time
 .endc
 .end
