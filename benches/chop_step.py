@@ -1,6 +1,7 @@
 """Step gain, gain error, ripple and power of the chopped mode, with the oscillator at each end of its tuned band."""
 
 import re
+import sys
 
 import core_decks
 import measure
@@ -138,22 +139,19 @@ def chopped_figures(env, label):
 
 
 def body():
+    """One end of the tuned band a run, named on the command line, so that the two ends run side by side."""
+    if len(sys.argv) != 2 or sys.argv[1] not in ("low", "high"):
+        raise spice.BenchError("name the band end to run: low or high")
+    end = sys.argv[1]
     env = spice.environment()
-    frequencies = oscillator_codes(env)
-    codes = band_end_codes(frequencies)
+    ctrim = band_end_codes(oscillator_codes(env))[end]
     ftrim = core_decks.tuned_code(env)
     trim, trim_b = preset_codes(env, ftrim)
-    values = {"ftrim_code": ftrim, "trim_code": trim, "trim_b_code": trim_b}
-    for end, ctrim in codes.items():
-        label = f"chopped_{end}"
-        text = chopped_deck(env, ftrim, trim, trim_b, ctrim)
-        spice.run(text.replace("wrdata chopped.txt", f"wrdata {label}.txt"), env["folder"], label)
-        values[f"ctrim_{end}"] = ctrim
-        for name, value in chopped_figures(env, label).items():
-            stem, unit = name.rsplit("_", 1)
-            values[f"{stem}_{end}_{unit}"] = value
-    values["ripple_uv"] = max(values["ripple_low_uv"], values["ripple_high_uv"])
-    values["power_mw"] = max(values["power_low_mw"], values["power_high_mw"])
+    values = {"ftrim_code": ftrim, "trim_code": trim, "trim_b_code": trim_b, "ctrim_code": ctrim}
+    label = f"chopped_{end}"
+    text = chopped_deck(env, ftrim, trim, trim_b, ctrim)
+    spice.run(text.replace("wrdata chopped.txt", f"wrdata {label}.txt"), env["folder"], label)
+    values.update(chopped_figures(env, label))
     spice.report(values)
 
 
