@@ -97,19 +97,20 @@ XRSpb rsp vss vss sky130_fd_pr__res_high_po w=5.73 l=8.9 $ unit
 XRSna rsn vss vss sky130_fd_pr__res_high_po w=5.73 l=8.9 $ two units make 289 ohm
 XRSnb rsn vss vss sky130_fd_pr__res_high_po w=5.73 l=8.9 $ unit
 
-* ch3, summing nodes to the cascodes, chopped with ch1 and ch2
-XCH3a sum_p ph1 cas_p vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ under 80 ohm at ss_hot, a tenth of the cascodes' 1/gm, in 3 um fingers to fit the room
-XCH3a_da sum_p ph1_b sum_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3a, on sum_p
-XCH3a_db cas_p ph1_b cas_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3a, on cas_p
-XCH3b sum_n ph1 cas_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ as xch3a
-XCH3b_da sum_n ph1_b sum_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3b, on sum_n
-XCH3b_db cas_n ph1_b cas_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3b, on cas_n
-XCH3c sum_p ph2 cas_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ as xch3a
-XCH3c_da sum_p ph2_b sum_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3c, on sum_p
-XCH3c_db cas_n ph2_b cas_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3c, on cas_n
-XCH3d sum_n ph2 cas_p vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ as xch3a
-XCH3d_da sum_n ph2_b sum_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3d, on sum_n
-XCH3d_db cas_p ph2_b cas_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3d, on cas_p
+* ch3, summing nodes to the cascodes, chopped with ch1 and ch2. Each switch is on while the other
+* phase is low, so both pairs overlap in the gap and the fold current never stops; straight while ph2 is low
+XCH3a sum_p ph2_b cas_p vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ under 80 ohm at ss_hot, a tenth of the cascodes' 1/gm, in 3 um fingers to fit the room
+XCH3a_da sum_p ph2 sum_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3a, on sum_p
+XCH3a_db cas_p ph2 cas_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3a, on cas_p
+XCH3b sum_n ph2_b cas_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ as xch3a
+XCH3b_da sum_n ph2 sum_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3b, on sum_n
+XCH3b_db cas_n ph2 cas_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3b, on cas_n
+XCH3c sum_p ph1_b cas_n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ as xch3a
+XCH3c_da sum_p ph1 sum_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3c, on sum_p
+XCH3c_db cas_n ph1 cas_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3c, on cas_n
+XCH3d sum_n ph1_b cas_p vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ as xch3a
+XCH3d_da sum_n ph1 sum_n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3d, on sum_n
+XCH3d_db cas_p ph1 cas_p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of xch3d, on cas_p
 
 * folded cascodes and degenerated mirror load
 XMCp h vcas cas_p vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ 45 uA, large for low flicker

@@ -57,10 +57,10 @@ set ch2_switches {
     xch2b fbr ph1 fbr_gate
 }
 set ch3_switches {
-    xch3a sum_p ph1 cas_p
-    xch3d sum_n ph2 cas_p
-    xch3c sum_p ph2 cas_n
-    xch3b sum_n ph1 cas_n
+    xch3a sum_p ph2_b cas_p
+    xch3d sum_n ph1_b cas_p
+    xch3c sum_p ph1_b cas_n
+    xch3b sum_n ph2_b cas_n
 }
 
 # width in um of the room beside the feedback gates, where ch2 stands, and of the room beside the
@@ -274,7 +274,7 @@ proc chopper {switches x y direction row lane} {
     foreach {name source gate drain} $switches {
         set dims [set ::[string range $name 0 3]]
         set dummy [set ::[string range $name 0 3]_dummy]
-        set complement ${gate}_b
+        set complement [expr {[string match *_b $gate] ? [string range $gate 0 end-2] : "${gate}_b"}]
         lappend devices ${name}_da $dummy [list $source $complement $source]
         lappend devices $name $dims [list $source $gate $drain]
         lappend devices ${name}_db $dummy [list $drain $complement $drain]
