@@ -102,12 +102,15 @@ def chopped_deck(env, ftrim, trim, trim_b, ctrim):
             + detector + core_decks.control_sources(held)
             + f"Vcen cen_src 0 {start}\nRcen cen_src cen 100\nVcrun crun_src 0 {start}\nRcrun crun_src crun 100\n"
             + core_decks.CORE + "\n" + core_decks.ADC_LOAD + ".option noopiter\n"
+            # at the default truncation-error bound the chopping period jitters by up to 0.8 ns
+            # from one period to the next, which reads as ripple near 1 MHz at the output
+            + ".option trtol=1\n"
             + f"""Vsense_half sense_half 0 {{vdd/2}}
 .control
 set num_threads=1
 set wr_vecnames=false
 save v(out) v(xcore.filt_out) v(xcore.ph1) v(vref) i(Vsupply) v(sense_half)
-tran 0.5n {END_US}u 0 0.5n
+tran 0.5n {END_US}u 0 1n
 wrdata chopped.txt v(out) v(xcore.filt_out) v(xcore.ph1) v(vref) i(Vsupply)
 rusage time
 .endc

@@ -17,8 +17,8 @@ XCH1d_db outp ph2_b outp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9
 * the input pair's gates are recharged at every chopper edge through the 700 ohm source, and the
 * feedback pair's through the dividers' 1.23 kohm taps. The added capacitance slows the input side
 * to match, so that the chopped gain stays near the straight one.
-XCIp outp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.92 pF, centres the shift between the corners at 13 MHz on the extracted preamp
-XCIn outn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ as xcip
+XCIp outp vss sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25 $ 1.59 pF, centres the channel's chopped gain error between the corners at both ends of the tuned band
+XCIn outn vss sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25 $ as xcip
 
 Cw_inp inp vss 20f $ wire load estimate
 Cw_inn inn vss 20f $ wire load estimate
