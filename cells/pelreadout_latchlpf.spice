@@ -13,10 +13,10 @@ XNFN outn lp fn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XPFN outn lp_b fn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpfp
 
 * direct side while lp is low
-XNDP outp lp_b inp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a few hundred ohm, so the latch's kickback into the direct path cannot move its input before it decides
-XPDP outp lp inp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ passes the 0.6 to 1.2 v range with the nfet
-XNDN outn lp_b inn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xndp
-XPDN outn lp inn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xpdp
+XNDP outp lp_b inp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, so that the gate is still well on at mid-rail at ss_cold and 1.62 v, where the latch's kickback would otherwise move its input before it decides
+XPDP outp lp inp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt, whose shortest length is 0.35 um
+XNDN outn lp_b inn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xndp
+XPDN outn lp inn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xpdp
 
 Cw_fp fp vss 10f $ wire load estimate
 Cw_fn fn vss 10f $ wire load estimate
