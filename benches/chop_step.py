@@ -13,11 +13,12 @@ VSTEP = 0.018
 GAIN = 16
 
 # the chopping starts at 0.1 us from an operating point with the choppers straight, the detector
-# steps from +VSTEP to -VSTEP at 2.05 us, and each level is averaged over whole chopping periods
+# steps from +VSTEP to -VSTEP at 1.55 us, and each level is averaged over whole chopping periods.
+# The output is within 0.01% of the step 1.4 us after it.
 START_US = 0.1
-STEP_US = 2.05
-END_US = 4.6
-WINDOWS_US = ((1.2, 2.0), (3.8, 4.6))
+STEP_US = 1.55
+END_US = 3.55
+WINDOWS_US = ((0.9, 1.5), (2.95, 3.55))
 
 CODE_LINE = re.compile(r"^code ([0-9]+): chop_mhz ([-+0-9.eE]+) ")
 

@@ -88,16 +88,19 @@ rst_n rises, and the plain mode, with chop low, stays the default. Three chopper
 the preamp's pairs, tails, degeneration and sinks into a square wave at the chopping
 frequency: CH1 at the input pair's gates, CH2 at the feedback pair's gates and CH3 between
 the summing nodes and the fold cascodes' sources. Each set is four nfet_01v8_lvt switches
-with half-size dummies on the complementary phase. In the plain mode the sets are held
-straight, so they are in the path in both modes.
+with half-size dummies on the complementary phase. CH1 and CH2 break before they make, while
+CH3, which carries the fold current, makes before it breaks: each of its switches is driven
+by the complement of the other phase, so both of its pairs conduct in the phases' gap. In
+the plain mode the sets are held straight, so they are in the path in both modes.
 
 The chopping clock comes from its own block, a current-starved ring oscillator biased from
 the bias block, with a four-bit current trim, a divide by two and non-overlapping phases. It
 runs only in the chopped mode. At power-up the controller counts the ring's cycles over two
 clk periods and trims it by successive approximation, beside the filter tuning, to the
-largest code below 12 MHz. The input gates carry about 1.9 pF of MIM each inside CH1, so
+largest code below 12 MHz. The input gates carry about 1.6 pF of MIM each inside CH1, so
 that their recharge through the 700 ohm source at every chopper edge takes about as long
-as that of the feedback gates through the dividers' taps.
+as that of the feedback gates through the dividers' taps. The value centres the channel's
+chopped gain error between the corners.
 
 With the choppers running, the preamp's own offset leaves it as a square wave, while the
 offset of everything after CH3 stays at DC, so calibration uses two DACs. The first DAC stays

@@ -439,8 +439,8 @@ for both before the circuit was designed.
      - serious
      - The tuned 11 to 13 MHz band, a half-unit cell in the second DAC, and a switched
        low-pass of about 400 kHz at both offset-latch inputs during the second search.
-     - chop_ripple row at every corner; chop_ripple_calibrated over five mismatch samples
-       (make chop-check)
+     - chop_ripple_low and chop_ripple_high rows at every corner; chop_ripple_calibrated
+       over five mismatch samples (make chop-check)
    * - C4
      - A pfet input pair for the postamp has no headroom at its 0.75 to 1.05 V inputs, and a
        native pair sixteen times as wide leaves 15 to 25 degrees of phase margin at gain 2.
