@@ -58,6 +58,9 @@ xadc_n out vdd adc_top 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xadc_p out 0 adc_top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xadc_c adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* the chopping clock's edges need a tight truncation-error bound, as in the chopped step decks
+.option trtol=1
+
 .control
 set num_threads=1
 set wr_vecnames=false
