@@ -13,11 +13,12 @@ VSTEP = 0.018
 GAIN = 16
 
 # the chopping starts at 0.1 us from an operating point with the choppers straight, the detector
-# steps from +VSTEP to -VSTEP at 2.05 us, and each level is averaged over whole chopping periods
+# steps from +VSTEP to -VSTEP at 1.55 us, and each level is averaged over whole chopping periods.
+# The output is within 0.01% of the step 1.4 us after it.
 START_US = 0.1
-STEP_US = 2.05
-END_US = 4.6
-WINDOWS_US = ((1.2, 2.0), (3.8, 4.6))
+STEP_US = 1.55
+END_US = 3.55
+WINDOWS_US = ((0.9, 1.5), (2.95, 3.55))
 
 CODE_LINE = re.compile(r"^code ([0-9]+): chop_mhz ([-+0-9.eE]+) ")
 
@@ -102,12 +103,15 @@ def chopped_deck(env, ftrim, trim, trim_b, ctrim):
             + detector + core_decks.control_sources(held)
             + f"Vcen cen_src 0 {start}\nRcen cen_src cen 100\nVcrun crun_src 0 {start}\nRcrun crun_src crun 100\n"
             + core_decks.CORE + "\n" + core_decks.ADC_LOAD + ".option noopiter\n"
+            # at the default truncation-error bound the chopping period jitters by up to 0.8 ns
+            # from one period to the next, which reads as ripple near 1 MHz at the output
+            + ".option trtol=1\n"
             + f"""Vsense_half sense_half 0 {{vdd/2}}
 .control
 set num_threads=1
 set wr_vecnames=false
 save v(out) v(xcore.filt_out) v(xcore.ph1) v(vref) i(Vsupply) v(sense_half)
-tran 0.5n {END_US}u 0 0.5n
+tran 0.5n {END_US}u 0 1n
 wrdata chopped.txt v(out) v(xcore.filt_out) v(xcore.ph1) v(vref) i(Vsupply)
 rusage time
 .endc
