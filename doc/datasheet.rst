@@ -139,7 +139,7 @@ same source imbalance in the search as in operation.
 
 The chopped mode's rows, from the clean-clone CI run of d5e5d6e on 2026-12-25, with the
 preamp and the trim DAC extracted and every other block from its schematic. The step-gain,
-gain-error, ripple and power rows come from 4.6 us transients of the core at gain 16 with
+gain-error, ripple and power rows come from 3.55 us transients of the core at gain 16 with
 the controls held at preset codes, the clock trimmed to the lowest code at or above 11 MHz
 (low) and the highest at or below 13 MHz (high) of the clock's own bench, and both DAC
 codes preset by emulating the two searches on DC points with the choppers straight. The
@@ -1274,12 +1274,13 @@ Limitations
 - In the chopped mode the preamp's gain moves with the chopping frequency, the corner and
   the input common mode, because the chopper edges recharge the pairs' gate capacitance
   through unequal sources: the 700 ohm detector at the input gates, the dividers' taps at
-  the feedback gates. The gain-error rows of the mode miss their 1.5% at ss_cold, and the
-  mode assumes the 700 ohm source (design notes, "Chopped gain against the straight
+  the feedback gates. CH1's capacitance centres the channel's chopped gain error between
+  the corners, so the preamp alone moves by up to 2% against the 0.3% of its own row, and
+  the mode assumes the 700 ohm source (design notes, "Chopped gain against the straight
   gain").
-- The chopped mode's ripple at the driver's output is above its 50 uV rms at every corner,
-  carried by the chopping frequency and its second harmonic, which the Sallen-Key section's
-  stopband passes.
+- The chopped mode's ripple at the driver's output is above its 50 uV rms at ff_cold at the
+  low end of the band, carried by the chopping frequency and its second harmonic, which the
+  Sallen-Key section's stopband passes.
 - The chopped mode's noise is not yet estimated, and its postamp is still the op-amp, whose
   input pair's flicker then dominates the density at 1 kHz. The calibration model does not
   yet follow the two searches.
