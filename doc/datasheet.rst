@@ -137,13 +137,14 @@ same source imbalance in the search as in operation.
    * - 61
      - done asserted
 
-The chopped mode's rows, from the clean-clone CI run of d5e5d6e on 2026-12-25, with the
+The chopped mode's rows, from the clean-clone CI run of 2c6d15a on 2026-12-26, with the
 preamp and the trim DAC extracted and every other block from its schematic. The step-gain,
 gain-error, ripple and power rows come from 3.55 us transients of the core at gain 16 with
 the controls held at preset codes, the clock trimmed to the lowest code at or above 11 MHz
 (low) and the highest at or below 13 MHz (high) of the clock's own bench, and both DAC
 codes preset by emulating the two searches on DC points with the choppers straight. The
-clock row is the controller's own tuning of the oscillator.
+ripple is the worse of the two input levels, +18 and -18 mV. The clock row is the
+controller's own tuning of the oscillator.
 
 .. list-table::
    :header-rows: 1
@@ -157,60 +158,81 @@ clock row is the controller's own tuning of the oscillator.
      - ff_cold
    * - chop_clock (MHz)
      - 11 to 13
-     - 11.59
-     - 11.50
+     - 11.58
+     - 11.51
      - 11.64
-     - 11.91
+     - 11.92
      - 11.52
    * - chop_step_gain_low (%)
      - -2 to 2
-     - -0.61
-     - +0.16
-     - -1.93
-     - +0.02
-     - -0.50
+     - +0.03
+     - +0.98
+     - -1.07
+     - +0.86
+     - +0.01
    * - chop_step_gain_high (%)
      - -2 to 2
-     - -0.88
-     - +0.20
-     - -2.33
-     - +0.11
-     - -0.69
+     - -0.05
+     - +1.24
+     - -1.25
+     - +1.11
+     - -0.07
    * - chop_gain_error_low (%)
      - -1.5 to 1.5
-     - -0.60
-     - +0.17
-     - -1.92
-     - +0.05
-     - -0.49
+     - +0.04
+     - +1.00
+     - -1.06
+     - +0.89
+     - +0.01
    * - chop_gain_error_high (%)
      - -1.5 to 1.5
-     - -0.87
-     - +0.21
-     - -2.32
-     - +0.15
-     - -0.68
-   * - chop_ripple (uV rms, worse end)
+     - -0.04
+     - +1.25
+     - -1.24
+     - +1.14
+     - -0.06
+   * - chop_ripple_low (uV)
      - at most 50
-     - 90.2
-     - 103.4
-     - 108.5
-     - 80.7
-     - 110.2
-   * - chop_power (mW, tt only)
+     - 44.9
+     - 36.3
+     - 42.4
+     - 35.8
+     - 52.5
+   * - chop_ripple_high (uV)
+     - at most 50
+     - 39.4
+     - 33.1
+     - 36.8
+     - 36.2
+     - 49.4
+   * - chop_power_low (mW, tt only)
+     - at most 4.5
+     - 4.20
+     -
+     -
+     -
+     -
+   * - chop_power_high (mW, tt only)
      - at most 4.5
      - 4.22
      -
      -
      -
      -
+   * - chop_gain_shift_11mhz (%)
+     - at most 0.3
+     - 0.22
+     - 1.53
+     - 0.12
+     - 1.52
+     - 0.12
    * - chop_gain_shift_13mhz (%)
      - at most 0.3
-     - 0.66
-     - 1.08
-     - 1.16
-     - 1.18
-     - 0.80
+     - 0.24
+     - 2.02
+     - 0.16
+     - 1.98
+     - 0.16
    * - dac_b_half_span (uA)
      - at least 4.14
      - 5.36
@@ -220,18 +242,18 @@ clock row is the controller's own tuning of the oscillator.
      - 5.81
    * - latch_lowpass_settling (us)
      - at most 2
-     - 1.41
-     - 1.83
-     - 1.74
-     - 1.89
-     - 1.06
+     - 1.42
+     - 1.84
+     - 1.75
+     - 1.90
+     - 1.07
 
-The low end of the band ran at 11.09 to 11.41 MHz in the transients and the high end at
-12.75 to 12.96 MHz. The chopped gain follows the corner: at ss_cold it falls 1.8 to 2.2%
-below the plain mode's, which misses the gain-error rows there and the high end's step-gain
-row (section "Limitations"). The ripple and the chopped gain-shift rows are missed at every
-corner. These rows stand in signoff/pending with their figures. The chopping clock's own
-bench gives 7.5 to 9.3 MHz at code 0 and 14.1 to 16.7 MHz at code 15 at the five corners.
+The low end of the band ran at 11.08 to 11.51 MHz in the transients and the high end at
+12.73 to 12.94 MHz. The ripple misses its 50 uV rms at ff_cold at the low end of the band,
+and the preamp's own gain shift misses the 0.3% of its rows at ss_hot and ff_hot, because
+CH1's capacitance is centred on the channel's gain-error rows (section "Limitations").
+These rows stand in signoff/pending with their figures. The chopping clock's own bench gives
+7.5 to 9.3 MHz at code 0 and 14.0 to 16.8 MHz at code 15 at the five corners.
 
 Ports
 -----
