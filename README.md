@@ -29,24 +29,8 @@ fingers are merged into one device.
 
 ## Results
 
-A clean-clone run of `.ci/run` on commit d5e5d6e, the first with the chopped mode, was
-started on 2026-12-25 with CI=true, an empty HOME and shared/ beside it. When this text was
-written it had not ended: its tests had passed (163), and the main configuration's spec
-check had failed on 8 of 60 rows. Six of them stand in `signoff/pending` (the chopped
-mode's gain-shift, high-end step-gain, gain-error and ripple rows, with their figures), and
-two were not listed: chop_idle_current (0.39 uA at ss_hot against 0.1, a leaking delay in
-the clock's flip-flop, mended in a later commit and rerun on the clock's bench) and
-code_agreement (model and transistors 2 to 16 codes apart at tt, ss_hot and ss_cold; wider
-gates in the latch low-pass's direct path, committed later, brought tt to 0 and ss_cold to
-5 on the model bench alone, and the row stays listed). The run therefore cannot end green. The chopped mode's figures of that run are in
-the datasheet, section "Chopped mode". Every plain-mode row other than code_agreement held
-at every corner with the choppers straight in the path.
-
-The table below is still that of the previous clean-clone run, of 1c54d49, before the
-chopped mode was added.
-
-The figures below come from one run of `.ci/run` in a clean clone of commit 1c54d49 on
-2026-12-25, with CI=true and an empty HOME, which ran `signoff run` on every configuration in
+The figures below come from one run of `.ci/run` in a clean clone of commit 2c6d15a on
+2026-12-26, with CI=true and an empty HOME, which ran `signoff run` on every configuration in
 `signoff/`. The last column says where each figure comes from. The preamp and the trim DAC
 were simulated from their extracted layouts (capacitance only, parallel fingers merged) and
 every other block from its schematic. The model rows come from the calibration and
@@ -57,73 +41,102 @@ specification: tt at 1.8 V and 27 C; ss_hot and ff_hot at 1.62 V and 85 C and ss
 with low ones. The input common mode is 0.35 V at tt, 0.5 V at ss_cold and 0.2 V elsewhere,
 and the THD row is taken at 1.62 V. Rows with samples give the sigma of 30 fixed-seed
 mismatch samples, and offset_calibrated_mismatch the worst of 5. Output noise is an estimate
-from .noise with the controls held. The table was printed by `doc/results.py` from that run.
-The commits after 1c54d49 change only the documents, a comment in `signoff/pelreadout.toml`
-and the pending list.
+from .noise with the controls held. The chopped mode's rows (chop_) come from its own
+benches and from short chopped transients at preset codes (datasheet, section "Chopped
+mode"). The table was printed by `doc/results.py` from that run. The commits after 2c6d15a
+change only the documents and the texts of `signoff/pending`.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
-| noise_gain16 | at most 230 | uV | 175.3 | 196.4 | 159.1 | 196.3 | 153.9 | schematic, preamp and trimdac extracted |
-| bandwidth_gain8 | 0.75 to 1.3 | MHz | 0.9958 | 0.9321 | 0.982 | 0.9112 | 0.9865 | schematic, preamp and trimdac extracted |
-| bandwidth_gain16 | 0.75 to 1.3 | MHz | 0.9952 | 0.9311 | 0.9812 | 0.9101 | 0.9863 | schematic, preamp and trimdac extracted |
-| bandwidth_gain24 | 0.75 to 1.3 | MHz | 0.9938 | 0.9289 | 0.9796 | 0.908 | 0.9856 | schematic, preamp and trimdac extracted |
-| bandwidth_gain32 | 0.75 to 1.3 | MHz | 0.9917 | 0.9259 | 0.9772 | 0.905 | 0.9845 | schematic, preamp and trimdac extracted |
-| gain_error_gain8 | -1.5 to 1.5 | % | 0.02859 | 0.2136 | -0.4226 | -0.2974 | 0.2849 | schematic, preamp and trimdac extracted |
-| gain_error_gain16 | -1.5 to 1.5 | % | 0.009996 | 0.1898 | -0.439 | -0.3244 | 0.2687 | schematic, preamp and trimdac extracted |
-| gain_error_gain24 | -1.5 to 1.5 | % | -0.008562 | 0.1662 | -0.4555 | -0.3514 | 0.2526 | schematic, preamp and trimdac extracted |
-| gain_error_gain32 | -1.5 to 1.5 | % | -0.02709 | 0.1425 | -0.4719 | -0.3782 | 0.2364 | schematic, preamp and trimdac extracted |
-| offset_calibrated | -0.6 to 0.6 | mV | -0.07466 | -0.07825 | -0.01919 | -0.1621 | -0.05221 | schematic, preamp and trimdac extracted |
-| offset_calibrated_mismatch | -0.6 to 0.6 | mV | -0.2878 |  |  |  |  | schematic, preamp and trimdac extracted |
+| noise_gain16 | at most 230 | uV | 176.2 | 197.8 | 160.4 | 197.4 | 154.4 | schematic, preamp and trimdac extracted |
+| bandwidth_gain8 | 0.75 to 1.3 | MHz | 0.9964 | 0.933 | 0.9826 | 0.9119 | 0.9868 | schematic, preamp and trimdac extracted |
+| bandwidth_gain16 | 0.75 to 1.3 | MHz | 0.9958 | 0.9319 | 0.9818 | 0.9108 | 0.9866 | schematic, preamp and trimdac extracted |
+| bandwidth_gain24 | 0.75 to 1.3 | MHz | 0.9944 | 0.9298 | 0.9802 | 0.9087 | 0.986 | schematic, preamp and trimdac extracted |
+| bandwidth_gain32 | 0.75 to 1.3 | MHz | 0.9923 | 0.9267 | 0.9778 | 0.9056 | 0.9849 | schematic, preamp and trimdac extracted |
+| gain_error_gain8 | -1.5 to 1.5 | % | 0.02946 | 0.2133 | -0.4232 | -0.3024 | 0.2851 | schematic, preamp and trimdac extracted |
+| gain_error_gain16 | -1.5 to 1.5 | % | 0.01092 | 0.1896 | -0.4396 | -0.3293 | 0.2689 | schematic, preamp and trimdac extracted |
+| gain_error_gain24 | -1.5 to 1.5 | % | -0.007579 | 0.1661 | -0.456 | -0.3561 | 0.2528 | schematic, preamp and trimdac extracted |
+| gain_error_gain32 | -1.5 to 1.5 | % | -0.02604 | 0.1425 | -0.4723 | -0.3828 | 0.2368 | schematic, preamp and trimdac extracted |
+| offset_calibrated | -0.6 to 0.6 | mV | -0.04956 | -0.06142 | 0.004119 | -0.1426 | -0.02523 | schematic, preamp and trimdac extracted |
+| offset_calibrated_mismatch | -0.6 to 0.6 | mV | 0.1242 |  |  |  |  | schematic, preamp and trimdac extracted |
 | done_clocks | at most 40 | clocks | 32 | 32 | 32 | 32 | 32 | schematic, preamp and trimdac extracted |
-| step_gain | -2 to 2 | % | 0.2789 | 0.3908 | -0.1517 | -0.1579 | 0.6236 | schematic, preamp and trimdac extracted |
-| frame | at most 2 | % | 1.631 |  |  |  |  | schematic, preamp and trimdac extracted |
-| power | at most 4.5 | mW | 4.062 |  |  |  |  | schematic, preamp and trimdac extracted |
-| calibration_yield | at least 95 | % | 100 | 100 | 100 | 100 | 100 | model, fitted to block runs on the schematic, preamp and trimdac extracted |
+| step_gain | -2 to 2 | % | 0.2802 | 0.3908 | -0.151 | -0.163 | 0.6241 | schematic, preamp and trimdac extracted |
+| frame | at most 2 | % | 1.634 |  |  |  |  | schematic, preamp and trimdac extracted |
+| power | at most 4.5 | mW | 4.08 |  |  |  |  | schematic, preamp and trimdac extracted |
+| calibration_yield | at least 95 | % | 100 | 100 | 100 | 99.9 | 100 | model, fitted to block runs on the schematic, preamp and trimdac extracted |
 | code_agreement | -1 to 1 | codes | 0 | 0 | 0 | 0 | 0 | model against a transistor calibration on the schematic, preamp and trimdac extracted |
-| thd_gain8 | at most -66 | dBc | -50.21 | -52.65 | -49.66 | -53.29 | -47.77 | model, fitted to DC sweeps on the schematic, preamp and trimdac extracted |
-| phase_margin_preamp | at least 55 | deg | 67.24 | 70.4 | 74.61 | 71.14 | 64.41 | schematic, preamp and trimdac extracted |
-| phase_margin_postamp | at least 55 | deg | 78.02 | 81.04 | 80.96 | 83.94 | 73.5 | schematic, preamp and trimdac extracted |
-| phase_margin_filter | at least 55 | deg | 82.77 | 89.95 | 76.38 | 91.76 | 75.2 | schematic, preamp and trimdac extracted |
-| phase_margin_driver | at least 55 | deg | 87.79 | 94.46 | 75.95 | 96.06 | 67.87 | schematic, preamp and trimdac extracted |
+| thd_gain8 | at most -66 | dBc | -50.21 | -52.66 | -49.67 | -53.33 | -47.77 | model, fitted to DC sweeps on the schematic, preamp and trimdac extracted |
+| phase_margin_preamp | at least 55 | deg | 63.2 | 66.85 | 69.94 | 68.27 | 60.29 | schematic, preamp and trimdac extracted |
+| phase_margin_postamp | at least 55 | deg | 78.04 | 81.04 | 80.94 | 83.94 | 73.54 | schematic, preamp and trimdac extracted |
+| phase_margin_filter | at least 55 | deg | 81.12 | 88.41 | 75.27 | 90.15 | 73.55 | schematic, preamp and trimdac extracted |
+| phase_margin_driver | at least 55 | deg | 87.77 | 94.45 | 75.96 | 96.05 | 67.84 | schematic, preamp and trimdac extracted |
 | logic_bench | at most 0 | failures | 0 |  |  |  |  | RTL in Verilator and Icarus |
 | logic_reset | at most 0 | outputs | 0 |  |  |  |  | RTL in Verilator and Icarus |
 | route_violations | at most 0 | violations | 0 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
-| setup_slack_slow | at least 0 | ns | 497.4 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
-| hold_slack_slow | at least 0 | ns | 0.5523 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
-| setup_slack_fast | at least 0 | ns | 499.2 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
-| hold_slack_fast | at least 0 | ns | 0.2948 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
+| setup_slack_slow | at least 0 | ns | 28.06 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
+| hold_slack_slow | at least 0 | ns | 0.3253 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
+| setup_slack_fast | at least 0 | ns | 31.77 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
+| hold_slack_fast | at least 0 | ns | 0.2044 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
 | timing_derate | at least 5 | % | 5 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
-| noise_preamp | at most 170 | uV |  | 158.3 |  | 158.5 |  | schematic, preamp and trimdac extracted |
-| noise_chain | at most 105 | uV |  | 98.2 |  | 98.28 |  | schematic, preamp and trimdac extracted |
-| follower_range | at most 5 | mV | 0.4571 | 0.8249 | 0.4498 | 1.239 | 0.3158 | schematic, preamp and trimdac extracted |
+| noise_preamp | at most 170 | uV |  | 159.9 |  | 159.7 |  | schematic, preamp and trimdac extracted |
+| noise_chain | at most 105 | uV |  | 98.32 |  | 98.43 |  | schematic, preamp and trimdac extracted |
+| follower_range | at most 5 | mV | 0.4571 | 0.8247 | 0.4498 | 1.239 | 0.3158 | schematic, preamp and trimdac extracted |
 | dac_half_span | at least 4.5 | mV | 5.055 | 4.86 | 4.858 | 6.001 | 4.851 | schematic, preamp and trimdac extracted |
-| pretrim_sigma | at most 1.125 (sigma of 30) | mV | 0.8284 | 0.869 | 0.8331 | 0.8743 | 0.7981 | schematic, preamp and trimdac extracted |
-| preamp_offset_sigma | at most 1.06 (sigma of 30) | mV | 1.007 |  |  |  |  | schematic, preamp and trimdac extracted |
-| preamp_gain_sigma | at most 0.5 (sigma of 30) | % | 0.2325 |  |  |  |  | schematic, preamp and trimdac extracted |
-| driver_offset_sigma | at most 2 (sigma of 30) | mV | 1.363 |  |  |  |  | schematic, preamp and trimdac extracted |
+| pretrim_sigma | at most 1.125 (sigma of 30) | mV | 0.7091 | 0.7271 | 0.7121 | 0.7164 | 0.693 | schematic, preamp and trimdac extracted |
+| preamp_offset_sigma | at most 1.06 (sigma of 30) | mV | 0.8859 |  |  |  |  | schematic, preamp and trimdac extracted |
+| preamp_gain_sigma | at most 0.5 (sigma of 30) | % | 0.211 |  |  |  |  | schematic, preamp and trimdac extracted |
+| driver_offset_sigma | at most 2 (sigma of 30) | mV | 1.527 |  |  |  |  | schematic, preamp and trimdac extracted |
 | latch_offset_sigma | at most 4 (sigma of 30) | mV | 2.514 |  |  |  |  | schematic, preamp and trimdac extracted |
-| model_yield | at least 95 | % | 100 | 100 | 100 | 100 | 100 | model, fitted to block runs on the schematic, preamp and trimdac extracted |
+| model_yield | at least 95 | % | 100 | 100 | 100 | 99.9 | 100 | model, fitted to block runs on the schematic, preamp and trimdac extracted |
+| chop_lowest_code | at most 11 | MHz | 8.395 | 8.907 | 8.475 | 9.268 | 7.541 | schematic, preamp and trimdac extracted |
+| chop_highest_code | at least 13 | MHz | 14.9 | 14.96 | 14.17 | 16.79 | 14.04 | schematic, preamp and trimdac extracted |
+| chop_trim_step | 0 to 0.7 | MHz | 0.471 | 0.4452 | 0.4089 | 0.523 | 0.4582 | schematic, preamp and trimdac extracted |
+| chop_non_overlap | at least 0.5 | ns | 1.502 | 2.534 | 2.438 | 1.656 | 0.8231 | schematic, preamp and trimdac extracted |
+| chop_duty_cycle | 45 to 55 | % | 50.9 | 51.07 | 50.99 | 50.8 | 50.92 | schematic, preamp and trimdac extracted |
+| chop_phases_held | at least 0.9 | vdd | 1 | 1 | 1 | 1 | 1 | schematic, preamp and trimdac extracted |
+| chop_idle_current | at most 0.1 | uA | 0.0001872 | 0.0002886 | 0.000147 | 0.001417 | 0.0002387 | schematic, preamp and trimdac extracted |
+| dac_b_half_span | at least 4.14 | uA | 5.355 | 4.586 | 5.329 | 5.548 | 5.806 | schematic, preamp and trimdac extracted |
+| dac_b_msb_step | 0.5 to 1.5 | LSB | 1.128 |  |  |  |  | schematic, preamp and trimdac extracted |
+| latch_lowpass_settling | at most 2 | us | 1.418 | 1.838 | 1.753 | 1.895 | 1.066 | schematic, preamp and trimdac extracted |
+| latch_lowpass_corner | at most 733 | kHz | 517.5 | 399.1 | 420.7 | 386.9 | 688.1 | schematic, preamp and trimdac extracted |
+| latch_lowpass_kickback | at least 10 |  | 605 | 548.6 | 581.1 | 705.4 | 535.6 | schematic, preamp and trimdac extracted |
+| chop_gain_shift_11mhz | at most 0.3 | % | 0.221 | 1.533 | 0.1156 | 1.517 | 0.122 | schematic, preamp and trimdac extracted |
+| chop_gain_shift_13mhz | at most 0.3 | % | 0.2373 | 2.018 | 0.158 | 1.984 | 0.1605 | schematic, preamp and trimdac extracted |
+| chop_clock | 11 to 13 | MHz | 11.58 | 11.51 | 11.64 | 11.92 | 11.52 | schematic, preamp and trimdac extracted |
+| chop_step_gain_low | -2 to 2 | % | 0.03162 | 0.9784 | -1.075 | 0.8607 | 0.005142 | schematic, preamp and trimdac extracted |
+| chop_step_gain_high | -2 to 2 | % | -0.04944 | 1.235 | -1.251 | 1.109 | -0.07159 | schematic, preamp and trimdac extracted |
+| chop_gain_error_low | -1.5 to 1.5 | % | 0.04192 | 0.9963 | -1.064 | 0.891 | 0.01181 | schematic, preamp and trimdac extracted |
+| chop_gain_error_high | -1.5 to 1.5 | % | -0.0392 | 1.253 | -1.241 | 1.14 | -0.06487 | schematic, preamp and trimdac extracted |
+| chop_ripple_low | at most 50 | uV | 44.89 | 36.32 | 42.39 | 35.78 | 52.5 | schematic, preamp and trimdac extracted |
+| chop_ripple_high | at most 50 | uV | 39.42 | 33.07 | 36.75 | 36.22 | 49.44 | schematic, preamp and trimdac extracted |
+| chop_power_low | at most 4.5 | mW | 4.204 |  |  |  |  | schematic, preamp and trimdac extracted |
+| chop_power_high | at most 4.5 | mW | 4.222 |  |  |  |  | schematic, preamp and trimdac extracted |
 
-All four configurations ended in SIGNOFF PASS. `signoff/pelreadout.toml` passed the lock, 39
-of 39 rows at every corner and the three planted faults: the ladder tap caught by
-gain_error_gain24 (-19.8 to -20.4%), the DAC weight by the model_yield row (74 to 81%), and
-the search polarity by the logic bench (365 failures). `signoff/pelreadout_mixed.toml` holds the
-channel's gain at the mixed process corners that the locked ones leave out: -0.947 to -0.870%
-at fs, 85 C, vcm 0.2 V and both supplies, and +0.882 to +0.938% at sf, -20 C, high passives,
-1.62 V and vcm 0.2 V. The drawn blocks' own configurations `signoff/pelreadout_preamp.toml`
-and `signoff/pelreadout_trimdac.toml` passed with zero DRC errors, an LVS match, their rows
-on the extraction, the preamp's area goal (38,536 um2 against 40,000) and the DAC's
-missing-unit layout fault caught by LVS. The stretch row thd_gain8 is printed and gates
-nothing. It is out of reach, set by the preamp's third harmonic, and `signoff/pending` lists
-it with its best figure. The 153 tests passed.
+The run ended with exit status 0. `signoff/pelreadout.toml` ended in SIGNOFF OPEN, which is
+not a sign-off: the lock passed, 59 of 62 rows held at every corner, and the three rows that
+failed are all listed in `signoff/pending` with their figures. They are the preamp's own
+chopped gain shift at 11 and 13 MHz (0.12 to 1.53% and 0.16 to 2.02% against 0.3%, missed at
+ss_hot and ff_hot) and the chopped mode's ripple at the low end of the band at ff_cold
+(52.5 uV rms against 50). Every plain-mode row held, code_agreement among them (0 codes at
+every corner). The four planted faults were caught: the ladder tap by gain_error_gain24
+(-19.8 to -20.4%), the DAC weight by the model_yield row (73 to 79%), the search polarity by
+the logic bench (1069 failures) and CH2 on the wrong phases by chop_step_gain_low (-100%).
+`signoff/pelreadout_mixed.toml` and the drawn blocks' own configurations
+`signoff/pelreadout_preamp.toml` and `signoff/pelreadout_trimdac.toml` ended in SIGNOFF PASS,
+with zero DRC errors, an LVS match, their rows on the extraction, the preamp's area goal
+(39,751 um2 against 40,000) and the DAC's missing-unit layout fault caught by LVS. The
+stretch row thd_gain8 is printed and gates nothing. It is out of reach, set by the preamp's
+third harmonic, and `signoff/pending` lists it with its best figure. The 163 tests passed.
 
-The run took 186.7 minutes of CPU (bash's `times` at the end of `.ci/run`) and 41 minutes on
+The run took 503.7 minutes of CPU (bash's `times` at the end of `.ci/run`) and 95 minutes on
 8 cores, against the 60 minutes of CPU that CI aims at, so that it ends within 30 minutes on
-two cores. The CPU report summed 146 minutes of ngspice analysis: each whole-channel
-transient 213 to 241 s against its 120 s budget, the frame 356 s, the model bench 396 to
-539 s a corner (its calibration transient 96 to 113 s), the model_yield bench 268 to 341 s a
-corner and again under the DAC fault, and 287 s for the 30 offset_latch transients of the
-latch's own row. `signoff/pending` lists the target with these figures.
+two cores. The CPU report summed 435 minutes of ngspice analysis. The chopped step
+benches took 132 minutes in ten runs and 43 more in five runs under the CH2 fault, the channel bench
+65 (each whole-channel transient 315 to 426 s against its 120 s budget), the model bench 51
+(its calibration transient 267 to 296 s), the model_yield bench 28 and again 21 under the
+DAC fault, the chopping clock's tuning with the controller 28, the distortion bench 21 and
+the frame 11. The machine also ran a few simulations of the project beside the run for
+part of its time. `signoff/pending` lists the target with these figures.
 
 At its end `.ci/run` prints its own CPU and that of its children, and
 `benches/cpu_report.py` prints the analysis CPU of every bench and corner of the signoff run,
