@@ -97,10 +97,12 @@ The chopping clock comes from its own block, a current-starved ring oscillator b
 the bias block, with a four-bit current trim, a divide by two and non-overlapping phases. It
 runs only in the chopped mode. At power-up the controller counts the ring's cycles over two
 clk periods and trims it by successive approximation, beside the filter tuning, to the
-largest code below 12 MHz. The input gates carry about 1.6 pF of MIM each inside CH1, so
-that their recharge through the 700 ohm source at every chopper edge takes about as long
-as that of the feedback gates through the dividers' taps. The value centres the channel's
-chopped gain error between the corners.
+largest code below 12 MHz. The code is held until the next reset, so the clock then follows
+the temperature, and a change across the temperature range after calibration can take it
+below 11 MHz. The input gates carry about 1.6 pF of MIM each inside CH1, so that their
+recharge through the 700 ohm source at every chopper edge takes about as long as that of the
+feedback gates through the dividers' taps. The value centres the channel's chopped gain
+error between the corners.
 
 With the choppers running, the preamp's own offset leaves it as a square wave, while the
 offset of everything after CH3 stays at DC, so calibration uses two DACs. The first DAC stays

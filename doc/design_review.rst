@@ -315,6 +315,12 @@ The built channel was reviewed from a clean clone and at corners outside the loc
      - minor
      - Redrawn compact with wide fingers.
      - the preamp configuration's area goal (at most 40,000 um2), DRC and LVS
+   * - H5
+     - The chopping clock's code is held after calibration, so a change across the
+       temperature range can take it below 11 MHz.
+     - minor
+     - The README and the datasheet state it.
+     - no row or test
 
 Review of the preamp's well bias
 --------------------------------

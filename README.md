@@ -5,8 +5,8 @@ SKY130. It drives a 12-bit column ADC through a programmable-gain chain band-lim
 1 MHz second-order Bessel filter. At power-up it tunes its filter against the clock, shorts
 its inputs, nulls its own offset by a successive-approximation search on a trim DAC, and
 asserts done. A second mode, selected by the chop input before reset is released, chops the
-preamp at 11 to 13 MHz from a trimmed ring oscillator to lower its 1/f corner, and calibrates
-with two DACs in two searches.
+preamp at 11 to 13 MHz, trimmed at calibration, from a ring oscillator to lower its 1/f
+corner, and calibrates with two DACs in two searches.
 
 ```
               cal                                        ftrim[1:0]
