@@ -44,7 +44,11 @@ mismatch samples, and offset_calibrated_mismatch the worst of 5. Output noise is
 from .noise with the controls held. The chopped mode's rows (chop_) come from its own
 benches and from short chopped transients at preset codes (datasheet, section "Chopped
 mode"). The table was printed by `doc/results.py` from that run. The commits after 2c6d15a
-change only the documents and the texts of `signoff/pending`.
+change only the documents and the texts of `signoff/pending`. A later run of `.ci/run` in a
+clean clone of 22838f8, on 2026-12-26 with the same settings, ended with exit status 0, the
+same four verdicts, 59 of 62 rows held and the same figures for the three failing rows. Its
+signoff report was not kept, so the table was not printed again from it, and its other rows
+were not compared.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
@@ -128,15 +132,16 @@ with zero DRC errors, an LVS match, their rows on the extraction, the preamp's a
 stretch row thd_gain8 is printed and gates nothing. It is out of reach, set by the preamp's
 third harmonic, and `signoff/pending` lists it with its best figure. The 163 tests passed.
 
-The run took 503.7 minutes of CPU (bash's `times` at the end of `.ci/run`) and 95 minutes on
-8 cores, against the 60 minutes of CPU that CI aims at, so that it ends within 30 minutes on
-two cores. The CPU report summed 435 minutes of ngspice analysis. The chopped step
-benches took 132 minutes in ten runs and 43 more in five runs under the CH2 fault, the channel bench
-65 (each whole-channel transient 315 to 426 s against its 120 s budget), the model bench 51
-(its calibration transient 267 to 296 s), the model_yield bench 28 and again 21 under the
-DAC fault, the chopping clock's tuning with the controller 28, the distortion bench 21 and
-the frame 11. The machine also ran a few simulations of the project beside the run for
-part of its time. `signoff/pending` lists the target with these figures.
+The clean-clone run of 22838f8 took 465.9 minutes of CPU (bash's `times` at the end of
+`.ci/run`) and about 98 minutes on 8 cores, against the 60 minutes of CPU that CI aims at, so
+that it ends within 30 minutes on two cores. The CPU report summed 399 minutes of ngspice
+analysis. The chopped step benches took 115 minutes in ten runs and 58 more in five runs
+under the CH2 fault, the channel bench 67 (each whole-channel transient 370 to 431 s against
+its 120 s budget), the model bench 40 (its calibration transient 214 to 271 s), the
+model_yield bench 16 and again 18 under the DAC fault, the distortion bench 20, the chopping
+clock's tuning with the controller 15 and the frame 12. The run of 2c6d15a took 503.7
+minutes, with a few other simulations of the project beside it for part of its time.
+`signoff/pending` lists the target with these figures.
 
 At its end `.ci/run` prints its own CPU and that of its children, and
 `benches/cpu_report.py` prints the analysis CPU of every bench and corner of the signoff run,
