@@ -61,7 +61,7 @@ xadc_c adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .control
 set num_threads=1
 save v(sense_half) v(sense_vdd) v(sense_step) v(sense_clk) v(out) v(vref) v(done) v(rst_n) i(Vsupply) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(f1) v(f0) v(vdd)
-tran 10n 80u 0 5n
+tran 10n 80u 0 20n
 wrdata channel_wave.txt v(out) v(vref) v(done)
 let supply = v(sense_vdd)[0]
 let vstep = v(sense_step)[0]

@@ -40,10 +40,15 @@ def controller_library():
     return library
 
 
-def controller(gain1, gain0, chopped=False):
-    """The controller through d_cosim between bridges, from the bench's clk, rst_n and gain nodes, mode held."""
+def controller(gain1, gain0, chopped=False, bridged=None):
+    """The controller through d_cosim between bridges, from the bench's clk, rst_n and gain nodes, mode held.
+
+    bridged names the outputs that drive analog nodes, all of them unless given."""
     outputs = PLAIN_PINS + ["done"] + CHOP_PINS
     digital = " ".join(f"d_{pin}" for pin in outputs)
+    analog = outputs if bridged is None else [pin for pin in outputs if pin in bridged]
+    if bridged is not None and len(analog) != len(bridged):
+        raise BenchError(f"the controller has no outputs {sorted(set(bridged) - set(outputs))}")
     return f"""\
 Vchop chop_src 0 {'{vdd}' if chopped else 0}
 Rchop chop_src chop 50
@@ -53,23 +58,55 @@ abridge_in [clk rst_n chop {gain1} {gain0} tune_fast out_high cclk]
 acontrol [d_clk d_rst_n d_chop d_gain1 d_gain0 d_tune_fast d_out_high d_cclk]
 + [{digital}] controller
 .model controller d_cosim simulation="{controller_library()}" delay=10p
-abridge_out [{digital}]
-+ [{' '.join(outputs)}] to_analog
+abridge_out [{' '.join(f"d_{pin}" for pin in analog)}]
++ [{' '.join(analog)}] to_analog
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p
 """
 
 
+# the tuner, its latch and control buffers, and the filter as the load on the code's buffers
+TUNER_INSTANCES = ("xbrst", "xirst", "xbchg", "xichg", "xbtclk", "xbf1", "xif1", "xbf0", "xif0",
+                   "xtune", "xtlatch", "xbtq", "xfilter")
+
+
+def core_instances(names):
+    """Instance lines of the core's netlist, continuation lines joined, with its vss as ground."""
+    lines = []
+    for line in (ROOT / "cells" / "pelreadout_core.spice").read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    found = {line.split()[0].lower(): line for line in lines if line[0] in "xX"}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("the core has no instances " + ", ".join(missing))
+    return "".join(" ".join("0" if word == "vss" else word for word in found[name].split()) + "\n"
+                   for name in names)
+
+
 def tuned_code(env):
-    """Runs reset release and the two tuning bits with the controller, and returns ftrim."""
-    deck = preamble(env, "pelreadout filter tuning with the controller") + BENCH_SOURCES + f"""\
-Rdet inn_src inp 700
+    """Runs reset release and the two tuning bits with the controller, and returns ftrim.
+
+    The tuner shares only vref with the signal path, so the deck takes the tuner's blocks alone from
+    the core's netlist. The channel bench runs the same tuning inside the whole core."""
+    tuned = ["trst", "tchg", "tclk", "f1", "f0"]
+    deck = preamble(env, "pelreadout filter tuning with the controller") + f"""\
+Vsupply vdd 0 {{vdd}}
+Vref vref_src 0 {{vref}}
+Rref vref_src vref 10
 Vclk clk_src 0 PULSE(0 {{vdd}} 1u 2n 2n 498n 1u)
 Rclk clk_src clk 50
 Vrst rst_src 0 PWL(0 0 1.5u 0 1.502u {{vdd}})
 Rrst rst_src rst_n 50
 Vgain gain 0 0
-{controller("gain", "gain")}{CORE}
-{ADC_LOAD}
+Vlow low 0 0
+Rout_high low out_high 100
+Rcclk low cclk 100
+{controller("gain", "gain", bridged=tuned)}{core_instances(TUNER_INSTANCES)}
+* filter input and output held near vref, as the postamp and filter amplifier hold them
+Rpost post_out vref 100
+Rfilt filt_out vref 100
 .option method=gear
 .control
 set num_threads=1

@@ -81,7 +81,7 @@ xadc_c adc_top 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .control
 set num_threads=1
 save v(adc_top) v(inp) v(inn)
-tran 10n 158u 0 5n
+tran 10n 158u 0 20n
 
 * held samples: gain block g starts at 46 us + 28 us g, its pixels 8 us later
 let block = 0

@@ -148,7 +148,7 @@ Vgain0 gain0 0 {{vdd}}
 .control
 set num_threads=1
 save v(xcore.filt_out) v(vref) v(done) v(sense_vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 10n {end}u 0 5n
+tran 10n {end}u 0 20n
 let supply = v(sense_vdd)[0]
 meas tran filt_level avg v(xcore.filt_out) from={search_start - 1.5}u to={search_start - 0.1}u
 meas tran ref_level avg v(vref) from={search_start - 1.5}u to={search_start - 0.1}u

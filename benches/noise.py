@@ -10,6 +10,8 @@ def noise_deck(env, ftrim):
     return (core_decks.held_deck(env, "pelreadout output noise at gain 16",
                                  "Vdet inp_src 0 dc {vcm} ac 1\nRdet inp_src inp 700\n",
                                  core_decks.held_controls(16, ftrim))
+            # KLU leaves .noise empty
+            + ".option sparse\n"
             + ".control\nset num_threads=1\nset wr_vecnames=false\n"
             + "noise v(out) Vdet dec 40 1k 10Meg 1\n"
             + "setplot noise2\nprint all > noise_summary.txt\n"

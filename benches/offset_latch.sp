@@ -3,8 +3,10 @@ Vsupply vdd 0 {vdd}
 Vref vref_src 0 {vref}
 Rref vref_src vref 10
 
-* slow ramp on inp, 0.25 mV a clock from 15 mV below vref
-Vramp ramp_src 0 PWL(0 {vref-0.015} 2u {vref-0.015} 122u {vref+0.015})
+* ramp on inp from 2 us, a coarse pass at 2 mV a clock over +/-15 mV, then a fine one at 0.25 mV
+* a clock across the coarse bracket, on the grid of a single 0.25 mV ramp
+.param v0=-15m slope=2m clocks=15
+Vramp ramp_src 0 PWL(0 {vref+v0} 2u {vref+v0} {2u+clocks*1u} {vref+v0+clocks*slope})
 Rramp ramp_src inp 100
 
 * 1 MHz clock through the core's buffer
@@ -20,31 +22,54 @@ Vsense_half sense_half 0 {vdd/2}
 .control
 set num_threads=1
 save v(inp) v(vref) v(q) v(sense_half)
-tran 10n 123u
-linearize v(inp) v(vref) v(q) v(sense_half)
-let difference = v(inp) - v(vref)
-let half = v(sense_half)[0]
-let per_clock = floor(1u / (time[1] - time[0]) + 0.5)
+let v0 = -15m
+let slope = 2m
+let clocks = 15
+let pass = 0
+let offset_mv = 0
+while pass < 2
+  if pass > 0
+    alterparam v0=$&v0
+    alterparam slope=$&slope
+    alterparam clocks=$&clocks
+    reset
+  end
+  let tstop = (clocks + 3) * 1u
+  tran 10n $&tstop
+  linearize v(inp) v(vref) v(q) v(sense_half)
+  let difference = v(inp) - v(vref)
+  let half = v(sense_half)[0]
+  let per_clock = floor(1u / (time[1] - time[0]) + 0.5)
 
-* first clock whose decision is still high 400 ns after its edge
-* q can pulse high for a nanosecond as both sides fall together, so it is read late
-let edge = 3
-let flip = 0
-while edge < 123
-  let index = edge * per_clock + floor(0.4 * per_clock)
-  if v(q)[index] > half
-    let flip = edge
+  * first clock whose decision is still high 400 ns after its edge
+  * q can pulse high for a nanosecond as both sides fall together, so it is read late
+  let edge = 3
+  let flip = 0
+  while edge < clocks + 3
+    let index = edge * per_clock + floor(0.4 * per_clock)
+    if v(q)[index] > half
+      let flip = edge
+      break
+    end
+    let edge = edge + 1
+  end
+  if flip = 0
+    echo "Error: no decision went high across the ramp"
     break
   end
-  let edge = edge + 1
-end
-
-* threshold midway between the last low and first high inputs
-if flip > 0
-  let offset_mv = 1000 * (difference[flip * per_clock] + difference[(flip - 1) * per_clock]) / 2
-  echo "offset_mv = $&offset_mv"
-else
-  echo "Error: no decision went high across the ramp"
+  let low_mv = 1000 * difference[(flip - 1) * per_clock]
+  let high_mv = 1000 * difference[flip * per_clock]
+  if pass = 0
+    * the fine ramp on the coarse one's grid points, 2 ns of edge apart
+    let v0 = 1m * floor((low_mv - 0.5) / 0.25 + 0.5) * 0.25
+    let slope = 0.25m
+    let clocks = floor((high_mv - low_mv + 1) / 0.25 + 0.5)
+  else
+    * threshold midway between the last low and first high inputs
+    let offset_mv = (low_mv + high_mv) / 2
+    echo "offset_mv = $&offset_mv"
+  end
+  let pass = pass + 1
 end
 rusage time
 .endc

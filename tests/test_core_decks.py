@@ -1,4 +1,7 @@
+import pytest
+
 import core_decks
+from spice import BenchError
 
 
 def test_held_controls_select_one_tap():
@@ -33,3 +36,25 @@ def test_held_controls_keep_the_chopped_mode_off():
     assert (levels["cen"], levels["crun"], levels["bsrch"], levels["lpf"]) == (0, 0, 0, 0)
     assert [levels[f"c{bit}"] for bit in (3, 2, 1, 0)] == [1, 0, 0, 0]
     assert [levels[f"e{bit}"] for bit in (4, 3, 2, 1, 0)] == [1, 0, 0, 0, 0]
+
+
+def test_tuner_instances_come_from_the_core_with_ground():
+    text = core_decks.core_instances(("xtune", "xbtq"))
+    lines = text.splitlines()
+    assert lines[0].startswith("xtune vdd 0 vref rst rst_b ")
+    assert lines[0].endswith(" pelreadout_rctune")
+    assert lines[1] == "xbtq tune_q 0 0 vdd vdd tune_fast sky130_fd_sc_hd__buf_2"
+    assert " vss " not in text
+
+
+def test_core_instances_name_what_is_missing():
+    with pytest.raises(BenchError, match="xnothing"):
+        core_decks.core_instances(("xtune", "xnothing"))
+
+
+def test_controller_bridges_only_the_named_outputs():
+    text = core_decks.controller("gain", "gain", bridged=["trst", "f1"])
+    bridge = next(line for line in text.splitlines() if line.startswith("abridge_out"))
+    assert bridge == "abridge_out [d_f1 d_trst]"
+    with pytest.raises(BenchError, match="nothing"):
+        core_decks.controller("gain", "gain", bridged=["trst", "nothing"])
