@@ -52,6 +52,9 @@ foreach setting 0 11 13
     let period_now = 1 / ($setting * 1e6)
     alterparam period = $&period_now
   end
+
+  * a reset restarts ngspice's CPU count
+  rusage time
   reset
   let run_period = 1 / 13e6
   if $setting > 0

@@ -1,6 +1,4 @@
 pelreadout chopping clock at each trim code
-.param code=0
-.param enabled=1
 
 Vsupply vdd 0 {vdd}
 Vclock_supply vdd_clock 0 {vdd}
@@ -15,18 +13,18 @@ xload_filt ib_filt ib_filt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.
 xload_drv ib_drv ib_drv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_dacb ib_dacb ib_dacb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* en rises at 0.2 us and run at 0.3 us, so the ring runs for a while with the phases held
-Ven en_src 0 PWL(0 0 0.2u 0 0.201u {vdd * enabled})
+* after the idle run en rises at 0.2 us and run at 0.3 us, so the ring runs for a while with the phases held
+Ven en_src 0 PWL(0 0 0.2u 0 0.201u 0)
 Vrun run_src 0 PWL(0 0 0.3u 0 0.301u {vdd})
 Ren en_src en 50
 Rrun run_src run 50
 
 * trim code
-.func bit(k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
-Vc3 c3_src 0 {vdd * bit(3)}
-Vc2 c2_src 0 {vdd * bit(2)}
-Vc1 c1_src 0 {vdd * bit(1)}
-Vc0 c0_src 0 {vdd * bit(0)}
+Vc3 c3_src 0 0
+Vc2 c2_src 0 0
+Vc1 c1_src 0 0
+Vc0 c0_src 0 0
+Vsense_vdd sense_vdd 0 {vdd}
 Rc3 c3_src c3 50
 Rc2 c2_src c2 50
 Rc1 c1_src c1 50
@@ -43,26 +41,35 @@ xbcclk cclk 0 0 vdd vdd cclk_buf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(ph1) v(ph1_b) v(ph2) v(ph2_b) v(cclk) vclock_supply#branch
+save v(ph1) v(ph1_b) v(ph2) v(ph2_b) v(cclk) vclock_supply#branch v(sense_vdd)
 let frequency = vector(16)
 let gap_worst = 1000
 let duty_worst = 50
 let held_worst = 10
 
 * supply current with en low, after the start-up transient of the ring's floating nodes
-alterparam enabled=0
-reset
 tran 1n 1u
 meas tran idle avg vclock_supply#branch from=0.8u to=1u
 let idle_ua = 1e6 * abs(idle)
 echo "idle_ua = $&idle_ua"
+let supply = v(sense_vdd)[0]
+setplot const
+let supply = tran1.supply
 destroy all
-alterparam enabled=1
+
+* en on from here, and codes set by alter, since a reset restarts ngspice's CPU count
+alter @Ven[pwl] = [ 0 0 0.2u 0 0.201u $&supply ]
 
 let code = 0
 while code < 16
-  alterparam code = $&code
-  reset
+  let level = supply * (code - 2 * floor(code / 2))
+  alter Vc0 dc = $&level
+  let level = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter Vc1 dc = $&level
+  let level = supply * (floor(code / 4) - 2 * floor(code / 8))
+  alter Vc2 dc = $&level
+  let level = supply * floor(code / 8)
+  alter Vc3 dc = $&level
 
   tran 1n 1.15u
   let vdd_level = v(ph1)[0]

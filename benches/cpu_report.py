@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 CPU_TIME = re.compile(r"^Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", re.MULTILINE)
+RESET = re.compile(r"^Reset re-loads circuit\b.*$", re.MULTILINE)
 SAMPLE = re.compile(r"_sample_\d+$")
 
 # whole-channel transients: bench and the stem of the deck that holds the transient
@@ -18,17 +19,22 @@ class ReportError(ValueError):
 
 
 def cpu_seconds(text):
-    """ngspice's count is cumulative, so the last line of a log is the whole run's."""
-    found = CPU_TIME.findall(text)
-    if not found:
-        raise ReportError("no CPU time")
-    try:
-        seconds = float(found[-1])
-    except ValueError:
-        raise ReportError(f"garbled CPU time {found[-1]!r}") from None
-    if not math.isfinite(seconds) or seconds < 0:
-        raise ReportError(f"garbled CPU time {found[-1]!r}")
-    return seconds
+    """ngspice's count is cumulative until a reset reloads the circuit and starts it again, so the
+    last line before each reset and at the end are summed, and each stretch must have one."""
+    stretches = RESET.split(text)
+    total = 0.0
+    for index, stretch in enumerate(stretches):
+        found = CPU_TIME.findall(stretch)
+        if not found:
+            raise ReportError("no CPU time" if len(stretches) == 1 else f"no CPU time in stretch {index + 1} of {len(stretches)}")
+        try:
+            seconds = float(found[-1])
+        except ValueError:
+            raise ReportError(f"garbled CPU time {found[-1]!r}") from None
+        if not math.isfinite(seconds) or seconds < 0:
+            raise ReportError(f"garbled CPU time {found[-1]!r}")
+        total += seconds
+    return total
 
 
 def ngspice_logs(folder):

@@ -48,8 +48,10 @@ echo "settle_us = $&settle_us"
 destroy all
 
 * kickback into the filter amplifier's output and at the latch inputs, direct and filtered
+* a reset restarts ngspice's CPU count
 alterparam clocking=1
 alterparam lowpass=0
+rusage time
 reset
 tran 0.1n 4u
 meas tran direct_high max v(filt_out) from=2u to=4u
@@ -63,6 +65,7 @@ echo "residual_direct_uv = $&residual_direct_uv"
 set kick_direct = $&kick_direct_uv
 destroy all
 alterparam lowpass=1
+rusage time
 reset
 tran 0.1n 4u
 meas tran filtered_high max v(filt_out) from=2u to=4u

@@ -5,8 +5,7 @@ Rref vref_src vref 10
 
 * ramp on inp from 2 us, a coarse pass at 2 mV a clock over +/-15 mV, then a fine one at 0.25 mV
 * a clock across the coarse bracket, on the grid of a single 0.25 mV ramp
-.param v0=-15m slope=2m clocks=15
-Vramp ramp_src 0 PWL(0 {vref+v0} 2u {vref+v0} {2u+clocks*1u} {vref+v0+clocks*slope})
+Vramp ramp_src vref_src PWL(0 -15m 2u -15m 17u 15m)
 Rramp ramp_src inp 100
 
 * 1 MHz clock through the core's buffer
@@ -28,13 +27,12 @@ let clocks = 15
 let pass = 0
 let offset_mv = 0
 while pass < 2
-  if pass > 0
-    alterparam v0=$&v0
-    alterparam slope=$&slope
-    alterparam clocks=$&clocks
-    reset
-  end
   let tstop = (clocks + 3) * 1u
+  if pass > 0
+    let t_end = 2u + clocks * 1u
+    let v_end = v0 + clocks * slope
+    alter @Vramp[pwl] = [ 0 $&v0 2u $&v0 $&t_end $&v_end ]
+  end
   tran 10n $&tstop
   linearize v(inp) v(vref) v(q) v(sense_half)
   let difference = v(inp) - v(vref)

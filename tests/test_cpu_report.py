@@ -34,6 +34,21 @@ def test_last_cpu_line_of_a_log_counts(tmp_path, capsys):
     assert "distortion tt_vdd_1.62: 4.0 s of CPU in 1 ngspice runs\n" in capsys.readouterr().out
 
 
+def test_each_reset_starts_a_count_of_its_own(tmp_path, capsys):
+    reset = "Reset re-loads circuit * run at tt, 1.8 V, 27 C\n"
+    text = cpu_line("0") + reset + cpu_line("2.0") + cpu_line("3.0") + reset + cpu_line("1.5")
+    write_run(tmp_path, "chop_preamp", "tt", text)
+    assert cpu_report.main(tmp_path) == 0
+    assert "chop_preamp tt: 4.5 s of CPU in 1 ngspice runs\n" in capsys.readouterr().out
+
+
+def test_a_stretch_between_resets_without_its_count_fails(tmp_path, capsys):
+    reset = "Reset re-loads circuit * run at tt, 1.8 V, 27 C\n"
+    write_run(tmp_path, "latchlpf", "tt", cpu_line("2.0") + reset + "offset_mv = 1\n" + reset + cpu_line("1.0"))
+    assert cpu_report.main(tmp_path) == 1
+    assert "no CPU time in stretch 2 of 3" in capsys.readouterr().err
+
+
 def test_flags_transients_over_budget_and_the_slowest(tmp_path, capsys):
     write_run(tmp_path, "channel", "tt", cpu_line("130.0"))
     write_run(tmp_path, "frame", "tt", cpu_line("119.5"))
