@@ -47,19 +47,24 @@ set num_threads=1
 op
 let step_0 = i(Vsum_p) - i(Vsum_n)
 alterparam code=31
+* a reset restarts ngspice's CPU count
+rusage time
 reset
 op
 let step_31 = i(Vsum_p) - i(Vsum_n)
 alterparam code=32
+rusage time
 reset
 op
 let step_32 = i(Vsum_p) - i(Vsum_n)
 alterparam calibrating=1
+rusage time
 reset
 op
 let step_half = i(Vsum_p) - i(Vsum_n)
 alterparam calibrating=0
 alterparam code=63
+rusage time
 reset
 op
 let step_63 = i(Vsum_p) - i(Vsum_n)

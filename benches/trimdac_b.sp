@@ -54,19 +54,24 @@ set num_threads=1
 op
 let step_0 = i(Vcas_p) - i(Vcas_n)
 alterparam code=15
+* a reset restarts ngspice's CPU count
+rusage time
 reset
 op
 let step_15 = i(Vcas_p) - i(Vcas_n)
 alterparam code=16
+rusage time
 reset
 op
 let step_16 = i(Vcas_p) - i(Vcas_n)
 alterparam searching=1
+rusage time
 reset
 op
 let step_half = i(Vcas_p) - i(Vcas_n)
 alterparam searching=0
 alterparam code=31
+rusage time
 reset
 op
 let step_31 = i(Vcas_p) - i(Vcas_n)
