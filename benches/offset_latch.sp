@@ -4,9 +4,11 @@ Vref vref_src 0 {vref}
 Rref vref_src vref 10
 
 * ramp on inp from 2 us, a coarse pass at 2 mV a clock over +/-15 mV, then a fine one at 0.25 mV
-* a clock across the coarse bracket, on the grid of a single 0.25 mV ramp
-Vramp ramp_src vref_src PWL(0 -15m 2u -15m 17u 15m)
+* a clock across the coarse bracket, on the grid of a single 0.25 mV ramp; each pass starts at
+* -15 mV, since an operating point near the threshold can fail and fall back on a transient one
+Vramp ramp_src 0 PWL(0 {vref-15m} 1.5u {vref-15m} 1.6u {vref-15m} 2u {vref-15m} 17u {vref+15m})
 Rramp ramp_src inp 100
+Vsense_ref sense_ref 0 {vref}
 
 * 1 MHz clock through the core's buffer
 Vclk clk_src 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u)
@@ -20,7 +22,7 @@ Vsense_half sense_half 0 {vdd/2}
 
 .control
 set num_threads=1
-save v(inp) v(vref) v(q) v(sense_half)
+save v(inp) v(vref) v(q) v(sense_half) v(sense_ref)
 let v0 = -15m
 let slope = 2m
 let clocks = 15
@@ -29,14 +31,17 @@ let offset_mv = 0
 while pass < 2
   let tstop = (clocks + 3) * 1u
   if pass > 0
+    let v_far = reference - 15m
+    let v_start = reference + v0
     let t_end = 2u + clocks * 1u
-    let v_end = v0 + clocks * slope
-    alter @Vramp[pwl] = [ 0 $&v0 2u $&v0 $&t_end $&v_end ]
+    let v_end = reference + v0 + clocks * slope
+    alter @Vramp[pwl] = [ 0 $&v_far 1.5u $&v_far 1.6u $&v_start 2u $&v_start $&t_end $&v_end ]
   end
   tran 10n $&tstop
-  linearize v(inp) v(vref) v(q) v(sense_half)
+  linearize v(inp) v(vref) v(q) v(sense_half) v(sense_ref)
   let difference = v(inp) - v(vref)
   let half = v(sense_half)[0]
+  let reference = v(sense_ref)[0]
   let per_clock = floor(1u / (time[1] - time[0]) + 0.5)
 
   * first clock whose decision is still high 400 ns after its edge
