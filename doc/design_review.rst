@@ -297,8 +297,11 @@ The built channel was reviewed from a clean clone and at corners outside the loc
      - The preamp is drawn with wide fingers, the drawn blocks are simulated with their
        parallel fingers merged, DC decks skip the direct Newton attempt that never converges
        from a cold start, and the DAC fault is aimed at a bench without the calibration
-       transient. The clean-clone run of 1c54d49 still took 186.7 minutes of CPU, and the
-       target stays open in the pending list.
+       transient. The clean-clone run of 1c54d49 still took 186.7 minutes of CPU, and with
+       the chopped mode the run of 22838f8 took 465.9. KLU, a tuning deck of the tuner alone,
+       20 ns steps in the plain transients, a two-pass latch threshold and the CH2 fault on a
+       DC row brought the run of 92bf705 to 238.4 minutes, and the target stays open in the
+       pending list.
      - CPU of the whole run printed at the end of .ci/run and recorded in the README, and
        the CPU report of every bench
    * - H3
@@ -428,7 +431,7 @@ for both before the circuit was designed.
        is specified for the 700 ohm source.
      - chop_gain_shift rows (the preamp chopped at 11 and 13 MHz against itself straight,
        still missed and listed in signoff/pending); chop_step_gain and chop_gain_error rows
-       at both ends of the tuned band, every corner; the CH2 phase fault
+       at both ends of the tuned band, every corner
    * - C2
      - During calibration the shunt put both of CH1's inputs on the low-impedance inn side,
        while in operation inp sees 700 ohm. CH1's charge injection then gave -0.55 mV in the

@@ -29,7 +29,7 @@ fingers are merged into one device.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 2c6d15a on
+The figures below come from one run of `.ci/run` in a clean clone of commit 92bf705 on
 2026-12-26, with CI=true and an empty HOME, which ran `signoff run` on every configuration in
 `signoff/`. The last column says where each figure comes from. The preamp and the trim DAC
 were simulated from their extracted layouts (capacitance only, parallel fingers merged) and
@@ -43,12 +43,8 @@ and the THD row is taken at 1.62 V. Rows with samples give the sigma of 30 fixed
 mismatch samples, and offset_calibrated_mismatch the worst of 5. Output noise is an estimate
 from .noise with the controls held. The chopped mode's rows (chop_) come from its own
 benches and from short chopped transients at preset codes (datasheet, section "Chopped
-mode"). The table was printed by `doc/results.py` from that run. The commits after 2c6d15a
-change only the documents and the texts of `signoff/pending`. A later run of `.ci/run` in a
-clean clone of 22838f8, on 2026-12-26 with the same settings, ended with exit status 0, the
-same four verdicts, 59 of 62 rows held and the same figures for the three failing rows. Its
-signoff report was not kept, so the table was not printed again from it, and its other rows
-were not compared.
+mode"). The table was printed by `doc/results.py` from that run. The commits after 92bf705
+change only the documents and the texts of `signoff/pending`.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
@@ -82,6 +78,14 @@ were not compared.
 | setup_slack_fast | at least 0 | ns | 31.77 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
 | hold_slack_fast | at least 0 | ns | 0.2044 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
 | timing_derate | at least 5 | % | 5 |  |  |  |  | OpenROAD flow on sky130_fd_sc_hd |
+| chop_step_gain_low | -2 to 2 | % | 0.03189 | 0.9775 | -1.074 | 0.8609 | 0.005007 | schematic, preamp and trimdac extracted |
+| chop_step_gain_high | -2 to 2 | % | -0.04998 | 1.235 | -1.251 | 1.11 | -0.0711 | schematic, preamp and trimdac extracted |
+| chop_gain_error_low | -1.5 to 1.5 | % | 0.04218 | 0.9955 | -1.064 | 0.8912 | 0.01168 | schematic, preamp and trimdac extracted |
+| chop_gain_error_high | -1.5 to 1.5 | % | -0.03974 | 1.253 | -1.241 | 1.14 | -0.06438 | schematic, preamp and trimdac extracted |
+| chop_ripple_low | at most 50 | uV | 44.88 | 36.33 | 42.23 | 35.72 | 52.34 | schematic, preamp and trimdac extracted |
+| chop_ripple_high | at most 50 | uV | 39.26 | 33.06 | 36.73 | 36.18 | 49.47 | schematic, preamp and trimdac extracted |
+| chop_power_low | at most 4.5 | mW | 4.204 |  |  |  |  | schematic, preamp and trimdac extracted |
+| chop_power_high | at most 4.5 | mW | 4.222 |  |  |  |  | schematic, preamp and trimdac extracted |
 | noise_preamp | at most 170 | uV |  | 159.9 |  | 159.7 |  | schematic, preamp and trimdac extracted |
 | noise_chain | at most 105 | uV |  | 98.32 |  | 98.43 |  | schematic, preamp and trimdac extracted |
 | follower_range | at most 5 | mV | 0.4571 | 0.8247 | 0.4498 | 1.239 | 0.3158 | schematic, preamp and trimdac extracted |
@@ -90,13 +94,13 @@ were not compared.
 | preamp_offset_sigma | at most 1.06 (sigma of 30) | mV | 0.8859 |  |  |  |  | schematic, preamp and trimdac extracted |
 | preamp_gain_sigma | at most 0.5 (sigma of 30) | % | 0.211 |  |  |  |  | schematic, preamp and trimdac extracted |
 | driver_offset_sigma | at most 2 (sigma of 30) | mV | 1.527 |  |  |  |  | schematic, preamp and trimdac extracted |
-| latch_offset_sigma | at most 4 (sigma of 30) | mV | 2.514 |  |  |  |  | schematic, preamp and trimdac extracted |
+| latch_offset_sigma | at most 4 (sigma of 30) | mV | 2.524 |  |  |  |  | schematic, preamp and trimdac extracted |
 | model_yield | at least 95 | % | 100 | 100 | 100 | 99.9 | 100 | model, fitted to block runs on the schematic, preamp and trimdac extracted |
-| chop_lowest_code | at most 11 | MHz | 8.395 | 8.907 | 8.475 | 9.268 | 7.541 | schematic, preamp and trimdac extracted |
-| chop_highest_code | at least 13 | MHz | 14.9 | 14.96 | 14.17 | 16.79 | 14.04 | schematic, preamp and trimdac extracted |
-| chop_trim_step | 0 to 0.7 | MHz | 0.471 | 0.4452 | 0.4089 | 0.523 | 0.4582 | schematic, preamp and trimdac extracted |
-| chop_non_overlap | at least 0.5 | ns | 1.502 | 2.534 | 2.438 | 1.656 | 0.8231 | schematic, preamp and trimdac extracted |
-| chop_duty_cycle | 45 to 55 | % | 50.9 | 51.07 | 50.99 | 50.8 | 50.92 | schematic, preamp and trimdac extracted |
+| chop_lowest_code | at most 11 | MHz | 8.393 | 8.914 | 8.476 | 9.305 | 7.543 | schematic, preamp and trimdac extracted |
+| chop_highest_code | at least 13 | MHz | 14.91 | 15.08 | 14.2 | 16.73 | 14.06 | schematic, preamp and trimdac extracted |
+| chop_trim_step | 0 to 0.7 | MHz | 0.4656 | 0.434 | 0.4442 | 0.5443 | 0.4712 | schematic, preamp and trimdac extracted |
+| chop_non_overlap | at least 0.5 | ns | 1.499 | 2.539 | 2.396 | 1.655 | 0.8225 | schematic, preamp and trimdac extracted |
+| chop_duty_cycle | 45 to 55 | % | 50.57 | 51.05 | 50.93 | 50.49 | 51.03 | schematic, preamp and trimdac extracted |
 | chop_phases_held | at least 0.9 | vdd | 1 | 1 | 1 | 1 | 1 | schematic, preamp and trimdac extracted |
 | chop_idle_current | at most 0.1 | uA | 0.0001872 | 0.0002886 | 0.000147 | 0.001417 | 0.0002387 | schematic, preamp and trimdac extracted |
 | dac_b_half_span | at least 4.14 | uA | 5.355 | 4.586 | 5.329 | 5.548 | 5.806 | schematic, preamp and trimdac extracted |
@@ -105,48 +109,44 @@ were not compared.
 | latch_lowpass_corner | at most 733 | kHz | 517.5 | 399.1 | 420.7 | 386.9 | 688.1 | schematic, preamp and trimdac extracted |
 | latch_lowpass_kickback | at least 10 |  | 605 | 548.6 | 581.1 | 705.4 | 535.6 | schematic, preamp and trimdac extracted |
 | chop_gain_shift_11mhz | at most 0.3 | % | 0.221 | 1.533 | 0.1156 | 1.517 | 0.122 | schematic, preamp and trimdac extracted |
-| chop_gain_shift_13mhz | at most 0.3 | % | 0.2373 | 2.018 | 0.158 | 1.984 | 0.1605 | schematic, preamp and trimdac extracted |
+| chop_gain_shift_13mhz | at most 0.3 | % | 0.2373 | 2.018 | 0.158 | 1.984 | 0.159 | schematic, preamp and trimdac extracted |
 | chop_clock | 11 to 13 | MHz | 11.58 | 11.51 | 11.64 | 11.92 | 11.52 | schematic, preamp and trimdac extracted |
-| chop_step_gain_low | -2 to 2 | % | 0.03162 | 0.9784 | -1.075 | 0.8607 | 0.005142 | schematic, preamp and trimdac extracted |
-| chop_step_gain_high | -2 to 2 | % | -0.04944 | 1.235 | -1.251 | 1.109 | -0.07159 | schematic, preamp and trimdac extracted |
-| chop_gain_error_low | -1.5 to 1.5 | % | 0.04192 | 0.9963 | -1.064 | 0.891 | 0.01181 | schematic, preamp and trimdac extracted |
-| chop_gain_error_high | -1.5 to 1.5 | % | -0.0392 | 1.253 | -1.241 | 1.14 | -0.06487 | schematic, preamp and trimdac extracted |
-| chop_ripple_low | at most 50 | uV | 44.89 | 36.32 | 42.39 | 35.78 | 52.5 | schematic, preamp and trimdac extracted |
-| chop_ripple_high | at most 50 | uV | 39.42 | 33.07 | 36.75 | 36.22 | 49.44 | schematic, preamp and trimdac extracted |
-| chop_power_low | at most 4.5 | mW | 4.204 |  |  |  |  | schematic, preamp and trimdac extracted |
-| chop_power_high | at most 4.5 | mW | 4.222 |  |  |  |  | schematic, preamp and trimdac extracted |
 
 The run ended with exit status 0. `signoff/pelreadout.toml` ended in SIGNOFF OPEN, which is
 not a sign-off: the lock passed, 59 of 62 rows held at every corner, and the three rows that
 failed are all listed in `signoff/pending` with their figures. They are the preamp's own
 chopped gain shift at 11 and 13 MHz (0.12 to 1.53% and 0.16 to 2.02% against 0.3%, missed at
 ss_hot and ff_hot) and the chopped mode's ripple at the low end of the band at ff_cold
-(52.5 uV rms against 50). Every plain-mode row held, code_agreement among them (0 codes at
+(52.3 uV rms against 50). Every plain-mode row held, code_agreement among them (0 codes at
 every corner). The four planted faults were caught: the ladder tap by gain_error_gain24
 (-19.8 to -20.4%), the DAC weight by the model_yield row (73 to 79%), the search polarity by
-the logic bench (1069 failures) and CH2 on the wrong phases by chop_step_gain_low (-100%).
+the logic bench (1069 failures) and CH2 on the wrong phases, which turns the preamp's
+feedback around in the plain mode too, by dac_half_span (0.0002 to 0.0021 mV against at
+least 4.5).
 `signoff/pelreadout_mixed.toml` and the drawn blocks' own configurations
 `signoff/pelreadout_preamp.toml` and `signoff/pelreadout_trimdac.toml` ended in SIGNOFF PASS,
 with zero DRC errors, an LVS match, their rows on the extraction, the preamp's area goal
 (39,751 um2 against 40,000) and the DAC's missing-unit layout fault caught by LVS. The
 stretch row thd_gain8 is printed and gates nothing. It is out of reach, set by the preamp's
-third harmonic, and `signoff/pending` lists it with its best figure. The 163 tests passed.
+third harmonic, and `signoff/pending` lists it with its best figure. The 168 tests passed.
 
-The clean-clone run of 22838f8 took 465.9 minutes of CPU (bash's `times` at the end of
-`.ci/run`) and about 98 minutes on 8 cores, against the 60 minutes of CPU that CI aims at, so
-that it ends within 30 minutes on two cores. The CPU report summed 399 minutes of ngspice
-analysis. The chopped step benches took 115 minutes in ten runs and 58 more in five runs
-under the CH2 fault, the channel bench 67 (each whole-channel transient 370 to 431 s against
-its 120 s budget), the model bench 40 (its calibration transient 214 to 271 s), the
-model_yield bench 16 and again 18 under the DAC fault, the distortion bench 20, the chopping
-clock's tuning with the controller 15 and the frame 12. The run of 2c6d15a took 503.7
-minutes, with a few other simulations of the project beside it for part of its time.
-`signoff/pending` lists the target with these figures.
+The clean-clone run of 92bf705 took 238.4 minutes of CPU (bash's `times` at the end of
+`.ci/run`) and about 39 minutes on 8 cores, against the 60 minutes of CPU that CI aims at, so
+that it ends within 30 minutes on two cores. The CPU report summed 204 minutes of ngspice
+analysis. The chopped step benches took 104 minutes in ten runs, the channel bench 22 (each
+whole-channel transient 114 to 151 s against its 120 s budget), the model bench 15 (its
+calibration transient 76 to 89 s), the chopping clock's tuning with the controller 15, the
+distortion bench 11, the model_yield bench 6 and again 6 under the DAC fault, and the frame's
+single transient 4. The run of 22838f8 took 465.9 minutes and 98 minutes on 8 cores, before the
+changes of the design notes' entry "Sign-off time past the CI limit". `signoff/pending`
+lists the target with these figures.
 
 At its end `.ci/run` prints its own CPU and that of its children, and
 `benches/cpu_report.py` prints the analysis CPU of every bench and corner of the signoff run,
-summed from the ngspice logs, with each whole-channel transient over 120 s flagged. Neither
-gates CI, but a log without its CPU line fails the report.
+summed from the ngspice logs, with each whole-channel transient over 120 s flagged. ngspice
+starts its count again at a reset, so a deck that resets prints its count before each reset
+and the report adds them up. Neither gates CI, but a log without its CPU line fails the
+report.
 
 ## Use
 
