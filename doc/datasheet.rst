@@ -1311,9 +1311,9 @@ Limitations
 - The chopped mode's whole calibration takes over an hour of CPU a transient, so CI runs it
   only in parts: the controller's sequence in the logic bench, the clock's tuning with the
   controller, and short transients from preset codes (section "Chopped mode").
-- The clean-clone CI run of 92bf705 took 238.4 minutes of CPU against the 60 that CI aims at,
-  with each whole-channel transient at 114 to 151 s against its 120 s and the chopped step
-  benches at about half of the whole (README, section "Results").
+- The clean-clone CI run of 4263059 took 200.1 minutes of CPU against the 60 that CI aims at,
+  with the frame's transient at 182 s against its 120 s and the chopped step benches at
+  about half of the whole (README, section "Results").
 - ngspice solves every DC point from a cold start in signoff's compatibility mode and finds
   it by gmin stepping, about 500 iterations of the whole netlist (design notes, section "DC
   points in the kit's compatibility mode").

@@ -300,7 +300,7 @@ The built channel was reviewed from a clean clone and at corners outside the loc
        transient. The clean-clone run of 1c54d49 still took 186.7 minutes of CPU, and with
        the chopped mode the run of 22838f8 took 465.9. KLU, a tuning deck of the tuner alone,
        20 ns steps in the plain transients, a two-pass latch threshold and the CH2 fault on a
-       DC row brought the run of 92bf705 to 238.4 minutes, and the target stays open in the
+       DC row brought the run of 4263059 to 200.1 minutes, and the target stays open in the
        pending list.
      - CPU of the whole run printed at the end of .ci/run and recorded in the README, and
        the CPU report of every bench

@@ -44,7 +44,9 @@ mismatch samples, and offset_calibrated_mismatch the worst of 5. Output noise is
 from .noise with the controls held. The chopped mode's rows (chop_) come from its own
 benches and from short chopped transients at preset codes (datasheet, section "Chopped
 mode"). The table was printed by `doc/results.py` from that run. The commits after 92bf705
-change only the documents and the texts of `signoff/pending`.
+change only the documents and the texts of `signoff/pending`. A later run of `.ci/run` in a
+clean clone of 4263059, on 2026-12-26 with the same settings, ended with exit status 0 and the
+same four verdicts, and the table printed from its report is the same.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | From |
 |---|---|---|---|---|---|---|---|---|
@@ -130,14 +132,15 @@ with zero DRC errors, an LVS match, their rows on the extraction, the preamp's a
 stretch row thd_gain8 is printed and gates nothing. It is out of reach, set by the preamp's
 third harmonic, and `signoff/pending` lists it with its best figure. The 168 tests passed.
 
-The clean-clone run of 92bf705 took 238.4 minutes of CPU (bash's `times` at the end of
+The clean-clone run of 4263059 took 200.1 minutes of CPU (bash's `times` at the end of
 `.ci/run`) and about 39 minutes on 8 cores, against the 60 minutes of CPU that CI aims at, so
-that it ends within 30 minutes on two cores. The CPU report summed 204 minutes of ngspice
-analysis. The chopped step benches took 104 minutes in ten runs, the channel bench 22 (each
-whole-channel transient 114 to 151 s against its 120 s budget), the model bench 15 (its
-calibration transient 76 to 89 s), the chopping clock's tuning with the controller 15, the
-distortion bench 11, the model_yield bench 6 and again 6 under the DAC fault, and the frame's
-single transient 4. The run of 22838f8 took 465.9 minutes and 98 minutes on 8 cores, before the
+that it ends within 30 minutes on two cores. The CPU report summed 169 minutes of ngspice
+analysis. The chopped step benches took 83 minutes in ten runs, the chopping clock's tuning
+with the controller 16, the channel bench 16 (each whole-channel transient 89 to 104 s
+against its 120 s budget), the model bench 13 (its calibration transient 60 to 69 s), the
+distortion bench 8, the model_yield bench 6 and again 6 under the DAC fault, and the frame's
+single transient 3 (182 s, over its budget). The run of 92bf705 took 238.4 minutes and also
+about 39 minutes, and the run of 22838f8 took 465.9 minutes and 98 minutes, before the
 changes of the design notes' entry "Sign-off time past the CI limit". `signoff/pending`
 lists the target with these figures.
 
