@@ -63,7 +63,7 @@ while pass < 2
   let low_mv = 1000 * difference[(flip - 1) * per_clock]
   let high_mv = 1000 * difference[flip * per_clock]
   if pass = 0
-    * the fine ramp on the coarse one's grid points, 2 ns of edge apart
+    * fine ramp from 0.5 mV below the coarse bracket to 0.5 mV above it, on the 0.25 mV grid
     let v0 = 1m * floor((low_mv - 0.5) / 0.25 + 0.5) * 0.25
     let slope = 0.25m
     let clocks = floor((high_mv - low_mv + 1) / 0.25 + 0.5)
